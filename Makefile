@@ -1,0 +1,33 @@
+PYTHON ?= python3
+PDK_ROOT ?= /opt/pdk
+PDK := ihp-sg13g2
+export PDK_ROOT PDK
+
+DESIGNS := fold_stage
+
+CORE := chafold/__init__.py chafold/__main__.py chafold/cli.py chafold/design.py chafold/kit.py chafold/stage.py
+NETLISTER := chafold/netlist.py
+LAYOUT := $(wildcard chafold/layout/*.py)
+
+BENCH := chafold/stage_bench.py
+
+.PHONY: all test benches
+
+all: $(DESIGNS:%=build/spice/%.spice) $(DESIGNS:%=build/gds/%.gds)
+
+build/spice/%.spice: designs/%.json $(CORE) $(NETLISTER)
+	$(PYTHON) -m chafold netlist $< -o $@
+
+build/gds/%.gds: designs/%.json $(CORE) $(LAYOUT)
+	$(PYTHON) -m chafold layout $< -o $@
+
+# the deck is committed, so it is rebuilt on request only and a test holds it current
+benches: benches/stage_fold.sp
+
+benches/stage_fold.sp: designs/fold_stage.json $(CORE) $(BENCH)
+	$(PYTHON) -m chafold bench $< -o $@
+
+test: all
+	$(PYTHON) -m pytest -q tests
+	signoff run signoff/stage.toml
+	signoff run signoff/fold6.toml

@@ -1,0 +1,5 @@
+import sys
+
+from chafold.cli import main
+
+sys.exit(main())

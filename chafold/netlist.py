@@ -1,0 +1,23 @@
+"""SPICE netlist of a cell from its design file."""
+
+
+def _um(value):
+    return f"{value:g}u"
+
+
+def netlist_text(design):
+    kit = design["kit"]
+    circuit = design["circuit"]
+    models = {"nmos": kit.nmos_model, "pmos": kit.pmos_model}
+    lines = [
+        f"* {circuit.CELL}: written by chafold.netlist from its design file",
+        f".subckt {circuit.CELL} {' '.join(circuit.PORTS)}",
+    ]
+    for device in circuit.DEVICES:
+        size = design["devices"][device.name]
+        lines.append(
+            f"X{device.name} {device.drain} {device.gate} {device.source} {device.bulk} "
+            f"{models[device.kind]} w={_um(size['w_um'])} l={_um(size['l_um'])} ng={size['ng']}"
+        )
+    lines.append(f".ends {circuit.CELL}")
+    return "\n".join(lines) + "\n"
