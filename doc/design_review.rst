@@ -1,0 +1,82 @@
+Design review findings
+======================
+
+The findings of the design review of the converter's plan, and four cases
+from a second reading of the plan and its specification, are kept here with
+the case that showed each one, its severity, the fix, and the test, run or
+open row that covers it. An open row is a line of the sign-off pending list
+and stays printed until its test exists and passes.
+
+First review
+------------
+
+==== ============================ ======================================== ======== ======================================== =============================================
+ID   Finding                      Failing case                             Severity Fix                                      Covered by
+==== ============================ ======================================== ======== ======================================== =============================================
+R1   A full-scale step settles    The step ends with 0.156 uA in the       critical A pedestal in every signal branch,       stage_fold rows settling and settling_fold
+     far too slowly               stage 1 input diode; the first-cut x2             removed by matched sinks. The stage      (open: 205 ns to 247 ns on the extracted
+                                  mirror alone needs about 420 ns for the           carries P_i = 10 uA at its interface     layout); fold6:spec:settling (open, no
+                                  LSB to become final.                              and P_e = 5 uA in the excess mirror.     settle bench); the sizer's settling
+                                                                                                                             prediction (open with chafold:sizer)
+R2   Error referral gives stage 2 At codes 31 and 32 stage 2 works at the  critical DNL at a fold counts stage k and stage   chafold:sizer (open): the referral test
+     half its real weight         top of its range; a 1% error of its               k+1 top-of-range errors; stages 1 and 2  against the numpy chain model comes with
+                                  reference copy gives 0.32 LSB of DNL.             sized alike.                             the sizer, as does the MSB sigma row
+R3   The x2 excess mirror loses   With a diode m_n6 and an op-amp          major    The x2 copy is held by regulated         stage_fold rows opamp_headroom (1426 mV
+     regulation                   controlled cascode the op-amp sits at             cascodes on both sides of the mirror     worst) and saturation (60 mV worst) at
+                                  the rail over the top quarter of every            (see the stage description for why the   every corner, on the extracted layout
+                                  range.                                            op-amp does not drive the common gate).
+R4   Drain-voltage differences    The uncascoded I_max/2 sink sees 2.0 V   critical The I_max/2 sink, the pedestal sinks     stage_fold rows transfer_error (0.021 LSB
+     give 0.77 LSB of INL         against 0.9 V on its diode.                       and the x2 input mirror are cascoded     worst) and fold_error (0.0010 LSB) at every
+                                                                                    with equal current densities.            corner; tests/test_stage_hand.py against the
+                                                                                                                             hand calculation; the sizer's systematic
+                                                                                                                             terms (open with chafold:sizer)
+R5   The binding ramp measures    The stage 1 fold node, about 4 MOhm at   critical The bit comes from the clamp amplifier   stage_fold row bit_offset (0.0016 LSB
+     lag                          the fold, lags its DC crossing by about           of the rectifier node, which has its     worst); the lin_ramp against lin_dc row and
+                                  1 us on a 15 mV/us ramp.                          own gain.                                the half-rate run (open with fold6:spec:dnl)
+R6   Missing transitions crash    With the stage 1 excess mirror at unity  major    Sweeps 4 LSB past both ends; a missing   open with fold6:spec:dnl and
+     the DNL figure               ratio T_63 never occurs.                          code has DNL -1; missing end             chafold:fault:doubling_unity: the
+                                                                                    transitions fall back to nominal ones.   linearity post script and its traces come
+                                                                                                                             with lin_dc
+R7   Settling endpoints and the   The centre of code 63 lies half an LSB   major    Steps between T_1 - LSB/2 and T_63 +     open with fold6:spec:settling; the stage's
+     final code are ill defined   from T_63, so the DC code there is 62.            LSB/2 from the bench's own DC sweeps,    own settling figure takes its final value
+                                                                                    final code from DC, a window of at       from the DC sweep and fails a step that
+                                                                                    least 1 us.                              never settles (tests/test_stage_post.py)
+R8   The gray fit absorbs a       A swapped stage 1 comparator gives       major    Fit bounds and a per-bit comparison;     open with fold6:spec:gray,
+     swapped stage 1 comparator   63 - code, which a free fit maps back.            swaps planted in stages 1 and 3.         chafold:fault:comparator_swap_1 and
+                                                                                                                             chafold:fault:comparator_swap_3
+R9   Slow, cold and low supply    At ss, -40 C and 3.0 V the Wilson input  major    Wilson top devices in source-tied        stage_fold at ss -40 C 3.0 V on the
+     collapses the stack          falls to 0.25 V at full scale.                    n-wells (built, worth about 0.4 V).      schematic: still misses (MP3 margin
+                                                                                                                             -221 mV, transfer error 0.36 LSB), listed as
+                                                                                                                             chafold:crossing:ss_cold_3v0
+R10  The CI time budget does not  fold7, the faults, fold4, fold5 and the  major    A measured projection for every          the projection in the verification
+     add up                       stage benches need more than 60 minutes.          configuration, kept under 45 minutes.    description
+==== ============================ ======================================== ======== ======================================== =============================================
+
+Second review of the plan
+-------------------------
+
+The four cases below were found by reading the plan. Each held for the plan as
+it was written.
+
+==== ============================================ ============================================ =============================================
+Case Finding                                      What was run                                 Status
+==== ============================================ ============================================ =============================================
+1    A step to a code beside a fold waits for the The stage_fold steps from code 0 and code    Fixed in the stage: R is clamped on both
+     one-sided rectifier node to charge, about    63 to the centres of codes 31 and 32 (stage  sides, and the step from code 0 to code 32
+     0.6 us, while the settling row only steps    1 alone, extracted layout).                  settles in 137 ns at tt with no extra wait.
+     to the end codes.                                                                         The converter's settle bench must step to
+                                                                                               the codes beside every fold (open with
+                                                                                               fold6:spec:settling).
+2    A bit taken from the one-sided excess sees   stage_fold at tt on the schematic with the   Fixed: the bit is the sign of I_in -
+     only residual mismatch below the fold, so it I_max/2 reference 0.5% high and 0.5% low.    I_max/2 at the clamped node R. The fold
+     sticks at 1 or switches late.                                                             moved by +0.161 and -0.159 LSB and the bit
+                                                                                               followed it within 0.0016 LSB. The bit
+                                                                                               offset under mismatch is not budgeted yet
+                                                                                               (open with chafold:sizer).
+3    Matching and settling are budgeted on        stage_fold with P_i = 10 uA and 20 uA at tt  Still open: the first cut with mirror
+     different devices and do not close           (schematic).                                 devices of about 200 um2 settles in 205 ns;
+     together.                                                                                 20 uA of pedestal gives 155 ns at 292 uA a
+                                                                                               stage. Listed with chafold:sizer.
+4    PMOS op-amp inputs lose headroom at 3.0 V.   Nothing: the stage has no PMOS input pair,   Not built yet: the rule is written into the
+                                                  and fold_gm and fold_ref do not exist.       pending rows of fold_gm and fold_ref.
+==== ============================================ ============================================ =============================================

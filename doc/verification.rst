@@ -1,0 +1,126 @@
+Verification
+============
+
+Every configuration under signoff/ is run whole by ``make test``, after the
+Python tests, and CI runs ``make test`` on a fresh clone through .ci/run. Only
+a last line of SIGNOFF PASS from the signoff command is signed off. A row
+that is not met yet is listed in signoff/pending, which .ci/run prints.
+
+What runs in CI
+---------------
+
+=================================== ===============================================
+Run                                 Contents
+=================================== ===============================================
+``pytest tests``                    design file, netlister, layout, stage_fold post
+                                    script on synthetic traces (tests/cases), and
+                                    stage_fold runs at tt against the hand
+                                    calculation of the stage description
+``signoff run signoff/stage.toml``  lock, drc, lvs and pex of fold_stage, and the
+                                    stage_fold testbench at tt, ss and ff on the
+                                    extracted layout
+``signoff run signoff/fold6.toml``  lock, drc, lvs and pex of fold_stage, and the
+                                    fold6 rows, which stay open until their
+                                    benches exist
+=================================== ===============================================
+
+Run times
+---------
+
+The times below were measured on this machine (8 cores) in the runs named.
+An ngspice run uses one thread.
+
+=========================== =============================== ============ ==========================================
+Kind of run                 Measured in                     Time         Unit cost
+=========================== =============================== ============ ==========================================
+Stage DC sweep              ngspice on stage_fold without   2.4 s        1040 points of 85 PSP devices (the stage,
+                            its transient, tt, one core                  34 replicas and the bench bias), about
+                                                                         25 us per device and point
+Stage transient             the same deck with its 10.9 us  21.5 s       21863 output points of 85 devices, about
+                            transient, less the DC sweep                 11 us per device and point
+DRC                         ``signoff run                   6 s          one stage cell of 23088 um2
+                            signoff/stage.toml``
+LVS                         the same run                    1 s          41 devices
+Extraction                  the same run                    1 s          capacitance only, 1506 fF of wiring
+stage_fold at three corners the same run, spec check        75 s         three corners in parallel
+Whole CI                    ``HOME=$(mktemp -d) bash        1 min 43 s   on this machine, with the virtual
+                            .ci/run`` on a fresh clone                   environment built from PyPI
+=========================== =============================== ============ ==========================================
+
+CI projection
+-------------
+
+The projection counts, for every configuration the architecture plans, the
+measured unit costs above times the points of each run, and divides the sum by
+two cores. Rows marked measured ran in this form; every other row is an
+estimate for a bench that does not exist yet. The fold6 chain is taken as 310
+devices (six stages of 41 and about 64 in fold_gm, fold_ref and fold_bias),
+fold7 as 350, fold5 as 270 and fold4 as 230. A DC sweep has 32 points an LSB
+over the range plus 8 LSB, so fold7 has twice the points of fold6. The ramp of
+lin_ramp is taken as 144 us at 1 ns steps for fold6, which assumes a chain
+that settles in 100 ns, and scales with the number of codes. The first-cut
+stage, at about 200 ns, would make every ramp several times longer.
+
+=============================== ============== ==============
+Run                             CPU time       Status
+=============================== ============== ==============
+Python tests and the virtual    0.5 min        measured
+environment
+stage (drc, lvs, pex,           1.5 min        measured
+stage_fold at three corners)
+stage, fold_model (40 seeds at  1.6 min        estimate, with
+tt, DC sweep only)                             a DC-only deck
+fold6 lin_dc, three corners     0.9 min        estimate
+fold6 lin_mc, 40 seeds, three   35 min         estimate
+corners
+fold6 lin_ramp, three corners   24 min         estimate
+fold6 settle, three corners     1.6 min        estimate
+fold6 drc, lvs, pex             1 min          estimate
+fold7 lin_dc and lin_mc         77 min         estimate
+fold7 lin_ramp                  55 min         estimate
+fold7 settle, drc, lvs, pex     3 min          estimate
+fold4 and fold5 lin_ramp        15 min         estimate
+Four electrical faults with     8 min          estimate
+rebuild, extraction and lin_dc
+Two layout faults               0.5 min        estimate
+Sum                             225 min
+On two cores                    112 min        over the 45 min target
+=============================== ============== ==============
+
+The projection is two and a half times the 45 minutes that the architecture
+allows, and well over the 60 minute CI budget, so the plan does not fit as it
+stands. Most of it is the fold7 stretch chain and the two Monte Carlo sweeps.
+The levers that keep every corner and sample of the locked rows are a lin_mc
+deck that sweeps only windows around the transitions that its DNL figure reads,
+and a chain that meets the settling row, which shortens every ramp because the
+ramp rate follows the measured lag. The projection is updated by every issue
+that adds runs.
+
+Crossings of the operating range
+--------------------------------
+
+The stage_fold testbench ran once outside CI at the crossings of the
+operating range that change VDD or temperature, on the extracted layout,
+with ``signoff sim signoff/stage.toml stage_fold --corner C --at temp=T --at
+vdd=V``. The stage holds no resistor, so the crossings of MOS and resistor
+corners reduce to the MOS corners already run. The sf and fs corners were not
+run: the stage configuration names only tt, ss and ff.
+
+============== ============ ============ ========== ========== ========== =========== ===========
+Crossing       Transfer     Fold error   Bit        Saturation Supply     Settling    Settling
+               error (LSB)  (LSB)        offset     margin     (uA)       (ns)        beside the
+                                         (LSB)      (mV)                              fold (ns)
+============== ============ ============ ========== ========== ========== =========== ===========
+ss -40 C 3.0 V 0.364        0.0028       0.0098     -221       205        188         319
+ss 85 C 3.0 V  0.137        0.0003       0.0073     -85        205        223         248
+ff 85 C 3.0 V  0.019        0.0002       0.0027     33         205        194         247
+ff -40 C 3.6 V 0.007        0.0021       0.0004     60         205        178         202
+============== ============ ============ ========== ========== ========== =========== ===========
+
+The first cut misses the transfer error and saturation rows at ss with
+3.0 V, and the saturation row at ff 85 C with 3.0 V (MN7 and MN8 at full
+excess). At ss -40 C the Wilson bottom devices
+need 1.33 V at full scale, so VGP falls to about 1.67 V while the rectifier
+node R sits near 1.6 V. MP3 then leaves saturation, the Wilson loop pulls WIN
+down, and the x2 input cascodes leave saturation too. The crossings stay
+listed in signoff/pending.
