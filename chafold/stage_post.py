@@ -107,23 +107,25 @@ def dc_figures(table, fine_table, i_max, i_ped, vdd):
     figures["transfer_error_lsb"] = float(np.max(np.abs(error)) / lsb)
 
     fold = fold_point(stage_input, residue, i_max)
+    notes = []
     if fold is None:
-        notes = ["the residue does not rise and fall about a fold"]
-        fold_error = float("nan")
+        notes.append("the residue does not rise and fall about a fold; the fold error is given as half the range")
+        figures["fold_error_lsb"] = -(i_max / 2) / lsb
     else:
-        notes = []
-        fold_error = (fold - i_max / 2) / lsb
         figures["fold_point_ua"] = fold * 1e6
-    figures["fold_error_lsb"] = fold_error
-    figures["fold_error_abs_lsb"] = abs(fold_error)
+        figures["fold_error_lsb"] = (fold - i_max / 2) / lsb
+    figures["fold_error_abs_lsb"] = abs(figures["fold_error_lsb"])
 
+    reference = i_max / 2 if fold is None else fold
     bit_edge = first_crossing(2 * (fine_table["_scale"] - i_ped), fine_table["v(bit)"], vdd / 2)
-    if bit_edge is None or fold is None:
-        notes.append("the bit does not rise through VDD/2 within one LSB of the nominal fold")
-        figures["bit_offset_abs_lsb"] = float("nan")
-    else:
-        figures["bit_offset_lsb"] = (bit_edge - fold) / lsb
-        figures["bit_offset_abs_lsb"] = abs(bit_edge - fold) / lsb
+    if bit_edge is None:
+        bit_edge = first_crossing(stage_input, table["v(bit)"], vdd / 2)
+        notes.append("the bit does not switch within one LSB of the nominal fold; the coarse sweep gives its edge")
+    if bit_edge is None:
+        notes.append("the bit never switches over the sweep; the offset is given as the distance to the far end")
+        bit_edge = stage_input[0] if reference - stage_input[0] > stage_input[-1] - reference else stage_input[-1]
+    figures["bit_offset_lsb"] = (bit_edge - reference) / lsb
+    figures["bit_offset_abs_lsb"] = abs(figures["bit_offset_lsb"])
 
     margins = {name: values for name, values in table.items() if name.endswith("[vsat]")}
     if not margins:

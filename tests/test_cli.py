@@ -1,5 +1,4 @@
 import json
-from pathlib import Path
 
 import pytest
 
@@ -65,4 +64,16 @@ def test_inconsistent_design_is_refused(tmp_path, capsys, change, message):
     code, output, error = run(tmp_path, design, capsys)
     assert code != 0
     assert message in error
+    assert not output.exists()
+
+
+@pytest.mark.parametrize("command, name", [("layout", "fold_stage.gds"), ("bench", "stage_fold.sp")])
+def test_other_commands_refuse_an_unknown_kit(tmp_path, capsys, command, name):
+    data = json.loads(DESIGN.read_text())
+    data["kit"] = "nokit"
+    design = tmp_path / "nokit.json"
+    design.write_text(json.dumps(data))
+    output = tmp_path / "out" / name
+    assert main([command, str(design), "-o", str(output)]) != 0
+    assert "unknown kit 'nokit'" in capsys.readouterr().err
     assert not output.exists()

@@ -139,41 +139,68 @@ def test_step_that_never_settles_fails_with_a_note(tmp_path, capsys):
     assert any("did not settle" in note for note in values["_notes"])
 
 
+def refused(folder, capsys, *extra):
+    code = stage_post.main([str(DESIGN), "--run", str(folder), *extra])
+    return code == 2, capsys.readouterr().err
+
+
+def edit_line(path, number, change):
+    lines = path.read_text().splitlines()
+    lines[number] = change(lines[number])
+    path.write_text("\n".join(lines) + "\n")
+
+
 def test_missing_file_is_refused(tmp_path, capsys):
     traces.write_run(tmp_path)
     (tmp_path / "stage_tran.txt").unlink()
-    assert stage_post.main([str(DESIGN), "--run", str(tmp_path), "--vdd", "3.3"]) == 2
-    assert "cannot read" in capsys.readouterr().err
+    failed, error = refused(tmp_path, capsys, "--vdd", "3.3")
+    assert failed and "cannot read" in error
 
 
 def test_garbled_number_is_refused(tmp_path, capsys):
     traces.write_run(tmp_path)
-    path = tmp_path / "stage_dc.txt"
-    lines = path.read_text().splitlines()
-    lines[5] = lines[5].replace("e", "x", 1)
-    path.write_text("\n".join(lines) + "\n")
-    assert stage_post.main([str(DESIGN), "--run", str(tmp_path), "--vdd", "3.3"]) == 2
-    assert "not a number" in capsys.readouterr().err
+    edit_line(tmp_path / "stage_dc.txt", 5, lambda line: line.replace("e", "x", 1))
+    failed, error = refused(tmp_path, capsys, "--vdd", "3.3")
+    assert failed and "not a number" in error
 
 
 def test_missing_column_is_refused(tmp_path, capsys):
     traces.write_run(tmp_path)
-    path = tmp_path / "stage_dc.txt"
-    lines = path.read_text().splitlines()
-    lines[0] = lines[0].replace("supply", "supplied")
-    path.write_text("\n".join(lines) + "\n")
-    assert stage_post.main([str(DESIGN), "--run", str(tmp_path), "--vdd", "3.3"]) == 2
-    assert "lacks the columns" in capsys.readouterr().err
+    edit_line(tmp_path / "stage_dc.txt", 0, lambda line: line.replace("supply", "supplied"))
+    failed, error = refused(tmp_path, capsys, "--vdd", "3.3")
+    assert failed and "lacks the columns" in error
 
 
 def test_short_file_is_refused(tmp_path, capsys):
     traces.write_run(tmp_path)
     path = tmp_path / "stage_fine.txt"
     path.write_text("\n".join(path.read_text().splitlines()[:2]) + "\n")
-    assert stage_post.main([str(DESIGN), "--run", str(tmp_path), "--vdd", "3.3"]) == 2
+    failed, error = refused(tmp_path, capsys, "--vdd", "3.3")
+    assert failed and "too few" in error
 
 
 def test_unknown_supply_is_refused(tmp_path, capsys, monkeypatch):
     traces.write_run(tmp_path)
     monkeypatch.delenv("SIGNOFF_VDD", raising=False)
-    assert stage_post.main([str(DESIGN), "--run", str(tmp_path)]) == 2
+    failed, error = refused(tmp_path, capsys)
+    assert failed and "supply is unknown" in error
+
+
+def test_residue_without_fold_fails_fold_error(tmp_path, capsys):
+    traces.write_run(tmp_path, fold_shift=traces.I_MAX)
+    values = figures(tmp_path, capsys)
+    assert values["fold_error_abs_lsb"] == pytest.approx(32)
+    assert any("does not rise and fall" in note for note in values["_notes"])
+
+
+def test_bit_edge_outside_the_fine_window_comes_from_the_coarse_sweep(tmp_path, capsys):
+    traces.write_run(tmp_path, bit_shift=3 * LSB)
+    values = figures(tmp_path, capsys)
+    assert values["bit_offset_lsb"] == pytest.approx(3, abs=0.1)
+
+
+def test_bit_that_never_switches_fails(tmp_path, capsys):
+    traces.write_run(tmp_path, bit_shift=traces.I_MAX)
+    values = figures(tmp_path, capsys)
+    assert values["bit_offset_abs_lsb"] == pytest.approx(32)
+    assert values["bit_offset_abs_lsb"] > limits()["bit_offset_abs_lsb"]["max"]
