@@ -1,13 +1,15 @@
 stage_fold: DC transfer, margins and step settling of one folder stage
 * written by chafold.stage_bench from designs/fold_stage.json (make benches/stage_fold.sp)
 .param i_max=40u i_ped=10u
+.param fold_drive={i_max/4} lsb_drive={i_max/128}
 
 * supplies; the bench bias runs from its own supply so that vdd carries the stage alone
 vdd vdd 0 {vdd}
 vddb vddb 0 {vdd}
 
 * residue input, the stage's I_max/2 reference and the bias buses
-iin vddb iin dc {i_ped} pwl(0 {i_ped})
+iin vddb iinm dc {i_ped} pwl(0 {i_ped} 0.0995u {i_ped} 0.1005u {i_ped+i_max/2} 1.2995u {i_ped+i_max/2} 1.3005u {i_ped} 2.4995u {i_ped} 2.5005u {i_ped+fold_drive+lsb_drive/2} 3.6995u {i_ped+fold_drive+lsb_drive/2} 3.7005u {i_ped} 4.8995u {i_ped} 4.9005u {i_ped+fold_drive-lsb_drive/2} 6.0995u {i_ped+fold_drive-lsb_drive/2} 6.1005u {i_ped+i_max/2} 7.2995u {i_ped+i_max/2} 7.3005u {i_ped+fold_drive+lsb_drive/2} 8.4995u {i_ped+fold_drive+lsb_drive/2} 8.5005u {i_ped+i_max/2} 9.6995u {i_ped+i_max/2} 9.7005u {i_ped+fold_drive-lsb_drive/2})
+vinm iinm iin 0
 iref vddb iref {i_max/2}
 ibn vddb vbn {i_ped}
 xbn bnd vbn 0 0 sg13_hv_nmos w=20u l=10u ng=2
@@ -171,16 +173,23 @@ xr_mpa78 rd_mpa78 rg_mpa78 0 rb_mpa78 sg13_hv_pmos w=10u l=10u ng=1
 set wr_singlescale
 set wr_vecnames
 save all @n.xr_mn2.nsg13_hv_nmos[vsat] @n.xr_mn12a.nsg13_hv_nmos[vsat] @n.xr_mn12b.nsg13_hv_nmos[vsat] @n.xr_mnc2.nsg13_hv_nmos[vsat] @n.xr_mnc12a.nsg13_hv_nmos[vsat] @n.xr_mnc12b.nsg13_hv_nmos[vsat] @n.xr_mp2.nsg13_hv_pmos[vsat] @n.xr_mp4.nsg13_hv_pmos[vsat] @n.xr_mp6.nsg13_hv_pmos[vsat] @n.xr_mp1.nsg13_hv_pmos[vsat] @n.xr_mp3.nsg13_hv_pmos[vsat] @n.xr_mp5.nsg13_hv_pmos[vsat] @n.xr_mnr.nsg13_hv_nmos[vsat] @n.xr_mn4.nsg13_hv_nmos[vsat] @n.xr_mnp1.nsg13_hv_nmos[vsat] @n.xr_mnp2.nsg13_hv_nmos[vsat] @n.xr_mncr.nsg13_hv_nmos[vsat] @n.xr_mnc4.nsg13_hv_nmos[vsat] @n.xr_mncp1.nsg13_hv_nmos[vsat] @n.xr_mncp2.nsg13_hv_nmos[vsat] @n.xr_mnsf.nsg13_hv_nmos[vsat] @n.xr_mnsfb.nsg13_hv_nmos[vsat] @n.xr_mpe.nsg13_hv_pmos[vsat] @n.xr_mpec.nsg13_hv_pmos[vsat] @n.xr_mn6.nsg13_hv_nmos[vsat] @n.xr_mn7.nsg13_hv_nmos[vsat] @n.xr_mn8.nsg13_hv_nmos[vsat] @n.xr_mnc6.nsg13_hv_nmos[vsat] @n.xr_mnc7.nsg13_hv_nmos[vsat] @n.xr_mnc8.nsg13_hv_nmos[vsat] @n.xr_mna6.nsg13_hv_nmos[vsat] @n.xr_mna78.nsg13_hv_nmos[vsat] @n.xr_mpa6.nsg13_hv_pmos[vsat] @n.xr_mpa78.nsg13_hv_pmos[vsat]
+dc iin 19.6875u 20.3125u 0.0015625u
+let residue = i(vout) - 10e-6
+wrdata stage_fine.txt residue v(bit)
 dc iin 10u 30u 0.03125u
 let residue = i(vout) - 10e-6
 let supply = -i(vdd)
 wrdata stage_dc.txt residue v(bit) supply v(xdut.y6) v(xdut.y78) @n.xr_mn2.nsg13_hv_nmos[vsat] @n.xr_mn12a.nsg13_hv_nmos[vsat] @n.xr_mn12b.nsg13_hv_nmos[vsat] @n.xr_mnc2.nsg13_hv_nmos[vsat] @n.xr_mnc12a.nsg13_hv_nmos[vsat] @n.xr_mnc12b.nsg13_hv_nmos[vsat] @n.xr_mp2.nsg13_hv_pmos[vsat] @n.xr_mp4.nsg13_hv_pmos[vsat] @n.xr_mp6.nsg13_hv_pmos[vsat] @n.xr_mp1.nsg13_hv_pmos[vsat] @n.xr_mp3.nsg13_hv_pmos[vsat] @n.xr_mp5.nsg13_hv_pmos[vsat] @n.xr_mnr.nsg13_hv_nmos[vsat] @n.xr_mn4.nsg13_hv_nmos[vsat] @n.xr_mnp1.nsg13_hv_nmos[vsat] @n.xr_mnp2.nsg13_hv_nmos[vsat] @n.xr_mncr.nsg13_hv_nmos[vsat] @n.xr_mnc4.nsg13_hv_nmos[vsat] @n.xr_mncp1.nsg13_hv_nmos[vsat] @n.xr_mncp2.nsg13_hv_nmos[vsat] @n.xr_mnsf.nsg13_hv_nmos[vsat] @n.xr_mnsfb.nsg13_hv_nmos[vsat] @n.xr_mpe.nsg13_hv_pmos[vsat] @n.xr_mpec.nsg13_hv_pmos[vsat] @n.xr_mn6.nsg13_hv_nmos[vsat] @n.xr_mn7.nsg13_hv_nmos[vsat] @n.xr_mn8.nsg13_hv_nmos[vsat] @n.xr_mnc6.nsg13_hv_nmos[vsat] @n.xr_mnc7.nsg13_hv_nmos[vsat] @n.xr_mnc8.nsg13_hv_nmos[vsat] @n.xr_mna6.nsg13_hv_nmos[vsat] @n.xr_mna78.nsg13_hv_nmos[vsat] @n.xr_mpa6.nsg13_hv_pmos[vsat] @n.xr_mpa78.nsg13_hv_pmos[vsat]
-dc iin 19.6875u 20.3125u 0.0015625u
-let residue = i(vout) - 10e-6
-wrdata stage_fine.txt residue v(bit)
-alter @iin[pwl] = [ 0 1e-05 9.95e-08 1e-05 1.005e-07 3e-05 1.2995e-06 3e-05 1.3005e-06 1e-05 2.4995e-06 1e-05 2.5005e-06 2.015625e-05 3.6995e-06 2.015625e-05 3.7005e-06 1e-05 4.8995e-06 1e-05 4.9005e-06 1.984375e-05 6.0995e-06 1.984375e-05 6.1005e-06 3e-05 7.2995e-06 3e-05 7.3005e-06 2.015625e-05 8.4995e-06 2.015625e-05 8.5005e-06 3e-05 9.6995e-06 3e-05 9.7005e-06 1.984375e-05 ]
+* fold of this run: first sweep point with the bit high, less half a step
+let high = v(bit) gt v(vdd)/2
+let fold_at = vecmin(high*i(vinm) + (1-high)) - 0.015625e-6
+if fold_at < 0.5
+  let shifted = fold_at - 10e-6
+  alterparam fold_drive = $&shifted
+  reset
+end
 tran 0.5n 10.9u
 let residue = i(vout) - 10e-6
-wrdata stage_tran.txt residue v(bit)
+wrdata stage_tran.txt residue v(bit) i(vinm)
 .endc
 .end

@@ -19,20 +19,16 @@ STEP_HOLD_US = 1.2
 STEP_EDGE_NS = 1.0
 FIRST_STEP_US = 0.1
 
-# input levels of the step sequence, as fractions of I_max/2 at the stage input;
-# 31.5/64 and 32.5/64 are the centres of the codes on either side of the stage 1 fold
-STEP_LEVELS = (
-    ("zero", 0.0),
-    ("top", 1.0),
-    ("zero", 0.0),
-    ("above", 32.5 / 64),
-    ("zero", 0.0),
-    ("below", 31.5 / 64),
-    ("top", 1.0),
-    ("above", 32.5 / 64),
-    ("top", 1.0),
-    ("below", 31.5 / 64),
-)
+# input levels of the step sequence; above and below are the centres of the codes
+# on either side of the stage 1 fold, half an LSB from the fold that the DC sweep
+# finds, so that mismatch cannot put a step on the fold itself
+LEVEL_DRIVE = {
+    "zero": "{i_ped}",
+    "top": "{i_ped+i_max/2}",
+    "above": "{i_ped+fold_drive+lsb_drive/2}",
+    "below": "{i_ped+fold_drive-lsb_drive/2}",
+}
+STEP_LEVELS = ("zero", "top", "zero", "above", "zero", "below", "top", "above", "top", "below")
 
 
 def _um(value):
@@ -48,15 +44,13 @@ def step_times_us():
     return [FIRST_STEP_US + k * STEP_HOLD_US for k in range(len(STEP_LEVELS) - 1)]
 
 
-def _pwl(design):
-    half = design["i_max_ua"] / 2
-    pedestal = design["i_ped_ua"]
+def _pwl():
     edge = STEP_EDGE_NS * 1e-3
-    points = [(0.0, pedestal + half * STEP_LEVELS[0][1])]
-    for time, (_, before), (_, after) in zip(step_times_us(), STEP_LEVELS, STEP_LEVELS[1:]):
-        points.append((time - edge / 2, pedestal + half * before))
-        points.append((time + edge / 2, pedestal + half * after))
-    return " ".join(f"{time * 1e-6:.9g} {current * 1e-6:.9g}" for time, current in points)
+    points = [f"0 {LEVEL_DRIVE[STEP_LEVELS[0]]}"]
+    for time, before, after in zip(step_times_us(), STEP_LEVELS, STEP_LEVELS[1:]):
+        points.append(f"{time - edge / 2:.6g}u {LEVEL_DRIVE[before]}")
+        points.append(f"{time + edge / 2:.6g}u {LEVEL_DRIVE[after]}")
+    return " ".join(points)
 
 
 def _probe(net):
@@ -118,13 +112,15 @@ def bench_text(design, transient=True):
         "stage_fold: DC transfer, margins and step settling of one folder stage",
         "* written by chafold.stage_bench from designs/fold_stage.json (make benches/stage_fold.sp)",
         f".param i_max={design['i_max_ua']:g}u i_ped={design['i_ped_ua']:g}u",
+        ".param fold_drive={i_max/4} lsb_drive={i_max/128}",
         "",
         "* supplies; the bench bias runs from its own supply so that vdd carries the stage alone",
         "vdd vdd 0 {vdd}",
         "vddb vddb 0 {vdd}",
         "",
         "* residue input, the stage's I_max/2 reference and the bias buses",
-        "iin vddb iin dc {i_ped} pwl(0 {i_ped})",
+        f"iin vddb iinm dc {{i_ped}} pwl({_pwl()})",
+        "vinm iinm iin 0",
         "iref vddb iref {i_max/2}",
         "ibn vddb vbn {i_ped}",
         f"xbn bnd vbn 0 0 {nmos} {_size(design, 'MNP1')}",
@@ -153,20 +149,27 @@ def bench_text(design, transient=True):
         "set wr_singlescale",
         "set wr_vecnames",
         f"save all {saved}",
+        f"dc iin {fine_start:.9g}u {fine_stop:.9g}u {fine_step:.9g}u",
+        f"let residue = i(vout) - {design['i_ped_ua']:g}e-6",
+        "wrdata stage_fine.txt residue v(bit)",
         f"dc iin {design['i_ped_ua']:g}u {stop:g}u {sweep_step:.6g}u",
         f"let residue = i(vout) - {design['i_ped_ua']:g}e-6",
         "let supply = -i(vdd)",
         f"wrdata stage_dc.txt residue v(bit) supply {nodes} {saved}",
-        f"dc iin {fine_start:.9g}u {fine_stop:.9g}u {fine_step:.9g}u",
-        f"let residue = i(vout) - {design['i_ped_ua']:g}e-6",
-        "wrdata stage_fine.txt residue v(bit)",
     ]
     if transient:
         lines += [
-            f"alter @iin[pwl] = [ {_pwl(design)} ]",
+            "* fold of this run: first sweep point with the bit high, less half a step",
+            "let high = v(bit) gt v(vdd)/2",
+            f"let fold_at = vecmin(high*i(vinm) + (1-high)) - {sweep_step / 2:.6g}e-6",
+            "if fold_at < 0.5",
+            f"  let shifted = fold_at - {design['i_ped_ua']:g}e-6",
+            "  alterparam fold_drive = $&shifted",
+            "  reset",
+            "end",
             f"tran 0.5n {end_us:.6g}u",
             f"let residue = i(vout) - {design['i_ped_ua']:g}e-6",
-            "wrdata stage_tran.txt residue v(bit)",
+            "wrdata stage_tran.txt residue v(bit) i(vinm)",
         ]
     lines += [
         ".endc",

@@ -150,10 +150,13 @@ def step_figures(dc_table, tran_table, i_max, i_ped, vdd):
     time = tran_table["_scale"]
     results = {"full": [], "fold": []}
     notes = []
-    for start_us, (before, _), (after, level) in zip(step_times_us(), STEP_LEVELS, STEP_LEVELS[1:]):
+    for start_us, before, after in zip(step_times_us(), STEP_LEVELS, STEP_LEVELS[1:]):
         start = start_us * 1e-6
         end = start + STEP_HOLD_US * 1e-6 - STEP_EDGE_NS * 1e-9
-        drive = level * i_max / 2
+        held = np.nonzero(time < end)[0]
+        if held.size == 0 or time[held[-1]] <= start:
+            raise BenchDataError(f"no transient samples between {start:g} s and {end:g} s")
+        drive = tran_table["i(vinm)"][held[-1]] - i_ped
         final_residue = np.interp(drive, sweep[order], dc_table["residue"][order])
         final_bit = np.interp(drive, sweep[order], dc_table["v(bit)"][order]) > vdd / 2
         settled = settling_time(
@@ -187,7 +190,7 @@ def main(argv=None):
         dc_columns = ["residue", "v(bit)", "supply"] + [f"v(xdut.{net.lower()})" for net in REGULATOR_OUTPUTS]
         dc_table = read_table(Path(args.run) / "stage_dc.txt", dc_columns)
         fine_table = read_table(Path(args.run) / "stage_fine.txt", ["residue", "v(bit)"])
-        tran_table = read_table(Path(args.run) / "stage_tran.txt", ["residue", "v(bit)"])
+        tran_table = read_table(Path(args.run) / "stage_tran.txt", ["residue", "v(bit)", "i(vinm)"])
         figures, notes = dc_figures(dc_table, fine_table, i_max, i_ped, vdd)
         settling, step_notes = step_figures(dc_table, tran_table, i_max, i_ped, vdd)
     except (BenchDataError, DesignError, ValueError) as err:

@@ -147,10 +147,12 @@ Excess x2 active mirror     the op-amp drives the common     Regulated cascodes 
                             gate of m_n6 and m_n8 and        An amplifier on the common gate that forces
                             forces the drain of m_n6 to      E to IOUT sees IOUT fall when it raises the
                             the output node                  gate, because the next stage's input diode
-                                                             is a low impedance. That path is positive
+                                                             is a low impedance. A small-signal analysis
+                                                             of that loop (not simulated) finds positive
                                                              feedback with a gain of about gm78/gm_in
-                                                             times the amplifier gain, and it makes the
-                                                             loop unstable for any gain above one.
+                                                             times the amplifier gain, which puts a pole
+                                                             in the right half plane for any amplifier
+                                                             gain above about one.
 Wilson                      m_p1 to m_p6                     The same six devices and the gate capacitor
                                                              MPCW (see Wilson compensation).
 Pedestal source of E        a matched source                 MPE with the PMOS cascode MPEC and the bias
@@ -158,11 +160,55 @@ Pedestal source of E        a matched source                 MPE with the PMOS c
                                                              1.2 V more drain voltage than its bias
                                                              diode, and the transfer error at tt rises
                                                              from 0.012 LSB to 0.023 LSB (schematic).
-Pedestal                    40 to 80 uA a branch             P_i = 10 uA. With 20 uA the supply rises to
-                                                             292 uA a stage and the Wilson top MP3 loses
-                                                             saturation at ss, while the settling only
-                                                             improves from 207 ns to 155 ns at tt.
+Pedestal                    40 to 80 uA a branch             P_i = 10 uA. With 20 uA (stage_fold on the
+                                                             schematic) the supply rises to 290 uA a
+                                                             stage, the smallest saturation margin falls
+                                                             to -3 mV at tt, and two of the step
+                                                             responses at tt ring through their window.
 =========================== ================================ ============================================
+
+Testbench
+---------
+
+benches/stage_fold.sp is written from the design file by ``make benches`` and
+committed. It feeds the stage from ideal current sources through kit devices
+that make the bias buses, loads IOUT with a copy of the next stage's input
+diode, and runs three analyses: a DC sweep of the input over the whole range
+in 640 points, a fine sweep of 400 points over one LSB either side of the
+nominal fold, and a transient of nine input steps with a 1 ns edge and a
+window of 1.2 us each. The fold steps go to half an LSB either side of the fold
+that the DC sweep of the same run finds, so that mismatch cannot place a step
+on the fold itself. For the saturation margins every device that must stay
+saturated has a replica outside the cell, driven by behavioural sources with
+its terminal voltages, whose saturation margin the model reports; this works on
+the extracted netlist, where device names are not kept.
+
+The post script ``python3 -m chafold.stage_post`` reads the three tables and
+prints the figures below. The LSB is that of the 6-bit converter at the
+stage 1 input, I_max/64.
+
+==================== ===============================================================
+Figure               Definition
+==================== ===============================================================
+transfer_error_lsb   largest abs(residue - ideal folding law) over the sweep, in LSB
+fold_point_ua        intersection of straight lines fitted to the rising (10% to 45%
+                     of I_max) and falling (55% to 90%) sides of the residue
+fold_error_lsb       fold point less I_max/2, in LSB (positive when the fold is late)
+bit_offset_lsb       input at which BIT rises through VDD/2, less the fold point
+sat_margin_mv        smallest VDS - VDSAT of the replicas over the sweep
+opamp_headroom_mv    smallest distance of Y6 and Y78 from either rail over the sweep
+supply_ua            largest current from the stage's VDD over the sweep
+settle_ns            slowest of the two full-range steps: time from the middle of the
+                     input edge until the residue stays within half an LSB of its DC
+                     value and BIT stays at its DC state for the rest of the window
+settle_fold_ns       the same for the seven steps that start or end beside the fold
+==================== ===============================================================
+
+A window that ends before the step has settled gives the whole window (1200 ns)
+and a note. A residue without a fold gives a fold error of half the range, and
+a bit that never switches gives the distance to the far end of the sweep, so
+that a broken stage fails its rows instead of stopping the run. The post script
+exits non-zero only when a table is missing, short or garbled.
 
 Hand calculation
 ----------------
@@ -300,7 +346,8 @@ IIN at 10 uA, and its tail is set by E: 4.2 times 59 ns is about 250 ns, less
 the part of the swing that E crosses at larger current. The stage_fold
 testbench on the extracted layout at tt gives 149 ns up and 205 ns down. The
 steps from code 0 and code 63 to the centres of codes 31 and 32 take 105 ns to
-223 ns. None of these is near the 16 ns a stage may take, and the stage's
+223 ns (the testbench places them relative to the fold of its own run). None
+of these is near the 16 ns a stage may take, and the stage's
 settling rows stay open: the first cut keeps the large devices that the
 matching budget asks for, and the pedestal that would make them fast would
 exceed the supply budget. Closing both needs the sizer's joint search.

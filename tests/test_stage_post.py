@@ -132,6 +132,12 @@ def test_fold_steps_take_the_slowest(tmp_path, capsys, slow, other):
     assert values["settle_ns"] < 10
 
 
+def test_fold_steps_follow_a_shifted_fold(tmp_path, capsys):
+    traces.write_run(tmp_path, fold_shift=0.6 * LSB, settle_ns={2: 12.0})
+    values = figures(tmp_path, capsys)
+    assert values["settle_fold_ns"] == pytest.approx(12, abs=0.6)
+
+
 def test_step_that_never_settles_fails_with_a_note(tmp_path, capsys):
     traces.write_run(tmp_path, unsettled=(1,))
     values = figures(tmp_path, capsys)

@@ -62,12 +62,13 @@ def write_run(
     settle_ns = settle_ns or {}
     end = (step_times_us()[-1] + STEP_HOLD_US) * 1e-6
     time = np.arange(0, end, 0.5e-9)
-    levels = np.zeros_like(time)
-    for start_us, (_, level) in zip(step_times_us(), STEP_LEVELS[1:]):
-        levels[time >= start_us * 1e-6] = level
-    drive_now = levels * I_MAX / 2
-    tran_residue = residue_of(drive_now)
-    tran_bit = bit_of(drive_now)
+    fold_drive = I_MAX / 4 + fold_shift / 2
+    levels = {"zero": 0.0, "top": I_MAX / 2, "above": fold_drive + I_MAX / 256, "below": fold_drive - I_MAX / 256}
+    drive_now = np.zeros_like(time)
+    for start_us, level in zip(step_times_us(), STEP_LEVELS[1:]):
+        drive_now[time >= start_us * 1e-6] = levels[level]
+    tran_residue = residue_of(drive_now, fold_shift)
+    tran_bit = bit_of(drive_now, 0.0, fold_shift)
     for index, start_us in enumerate(step_times_us()):
         start = start_us * 1e-6
         delay = settle_ns.get(index, 2.0) * 1e-9
@@ -75,4 +76,8 @@ def write_run(
             delay = STEP_HOLD_US * 1e-6
         late = (time >= start) & (time < start + delay)
         tran_residue[late] += I_MAX / 4
-    _write(folder / "stage_tran.txt", ["time", "residue", "v(bit)"], [time, tran_residue, tran_bit])
+    _write(
+        folder / "stage_tran.txt",
+        ["time", "residue", "v(bit)", "i(vinm)"],
+        [time, tran_residue, tran_bit, drive_now + I_PED],
+    )
