@@ -63,7 +63,7 @@ Case Finding                                      What was run                  
 ==== ============================================ ============================================ =============================================
 1    A step to a code beside a fold waits for the The stage_fold steps from code 0 and code    Fixed in the stage: R is clamped on both
      one-sided rectifier node to charge, about    63 to the centres of codes 31 and 32 (stage  sides, and the step from code 0 to code 32
-     0.6 us, while the settling row only steps    1 alone, extracted layout).                  settles in 137 ns at tt with no extra wait.
+     0.6 us, while the settling row only steps    1 alone, extracted layout).                  settles in 133 ns at tt with no extra wait.
      to the end codes.                                                                         The converter's settle bench must step to
                                                                                                the codes beside every fold (open with
                                                                                                fold6:spec:settling).
@@ -74,9 +74,12 @@ Case Finding                                      What was run                  
                                                                                                offset under mismatch is not budgeted yet
                                                                                                (open with chafold:sizer).
 3    Matching and settling are budgeted on        stage_fold with P_i = 10 uA and 20 uA at tt  Still open: the first cut with mirror
-     different devices and do not close           (schematic).                                 devices of about 200 um2 settles in 205 ns;
-     together.                                                                                 20 uA of pedestal gives 155 ns at 292 uA a
-                                                                                               stage. Listed with chafold:sizer.
+     different devices and do not close           (schematic), and ten mismatch seeds at tt    devices of about 200 um2 settles in 205 ns
+     together.                                    (extracted).                                 and its stage 1 fold has a sigma of 0.22
+                                                                                               LSB, nearly the whole mismatch budget; 20
+                                                                                               uA of pedestal raises the supply to 290 uA
+                                                                                               a stage and makes the Wilson ring. Listed
+                                                                                               with chafold:sizer.
 4    PMOS op-amp inputs lose headroom at 3.0 V.   Nothing: the stage has no PMOS input pair,   Not built yet: the rule is written into the
                                                   and fold_gm and fold_ref do not exist.       pending rows of fold_gm and fold_ref.
 ==== ============================================ ============================================ =============================================

@@ -346,11 +346,43 @@ IIN at 10 uA, and its tail is set by E: 4.2 times 59 ns is about 250 ns, less
 the part of the swing that E crosses at larger current. The stage_fold
 testbench on the extracted layout at tt gives 149 ns up and 205 ns down. The
 steps from code 0 and code 63 to the centres of codes 31 and 32 take 105 ns to
-223 ns (the testbench places them relative to the fold of its own run). None
+222 ns (the testbench places them relative to the fold of its own run). None
 of these is near the 16 ns a stage may take, and the stage's
 settling rows stay open: the first cut keeps the large devices that the
 matching budget asks for, and the pedestal that would make them fast would
 exceed the supply budget. Closing both needs the sizer's joint search.
+
+Mismatch of the fold
+~~~~~~~~~~~~~~~~~~~~
+
+The fold moves with the mismatch of the four current ratios that meet at R.
+The per-device current error is (gm/ID) sigma(VT) combined with
+sigma(beta)/beta, with the kit's mismatch coefficients (7 mV um and 0.5% um
+for NMOS, 4.5 mV um and 0.4% um for PMOS) and gm/ID from the operating point.
+
+=========================== ================================== ========== ==========
+Ratio                       Devices                            Ratio      Weight at
+                                                               sigma      the fold
+=========================== ================================== ========== ==========
+x2 input mirror             MN2 against MN12A + MN12B, 200 um2 0.27%      40 uA
+                            at gm/ID 4.4
+Wilson copy to R            MP4 against MP2, 300 um2 at gm/ID  0.15%      40 uA
+                            3.9
+I_max/2 copy                MN4 against MNR, 200 um2 at gm/ID  0.31%      20 uA
+                            4.4
+Pedestal sinks              MNP1 + MNP2 against the VBN diode, 0.35%      20 uA
+                            200 um2 at gm/ID 5.8
+=========================== ================================== ========== ==========
+
+The sum in quadrature is 154 nA at the stage input, a sigma of 0.25 LSB for
+the stage 1 fold. Ten seeds of ``signoff sim signoff/stage.toml stage_fold
+--corner tt --samples 10`` on the extracted layout gave a sigma of 0.22 LSB
+(from -0.50 LSB to +0.21 LSB). Over the same seeds the bit stayed within
+0.010 LSB of the fold, and the transfer error ran from 0.09 LSB to 0.74 LSB.
+A stage 1 fold sigma of 0.25 LSB alone uses nearly the whole mismatch share of the
+0.75 LSB Monte Carlo limit at the MSB codes, before stage 2 is counted, so the
+first cut does not meet the matching budget either: the device areas would
+have to grow several times, which would slow the stage further.
 
 Checks against the hand calculation
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -404,7 +436,7 @@ opamp_headroom    at least 200   1431       1427       1426       met
 supply            at most 300    205        205        205        met
                   uA
 settling          at most 16 ns  205        219        183        open
-settling_fold     at most 16 ns  223        247        202        open
+settling_fold     at most 16 ns  222        247        202        open
 ================= ============== ========== ========== ========== ======
 
 The reasons for the limits are written beside each row in the stage's

@@ -111,10 +111,10 @@ Crossing       Transfer     Fold error   Bit        Saturation Supply     Settli
                error (LSB)  (LSB)        offset     margin     (uA)       (ns)        beside the
                                          (LSB)      (mV)                              fold (ns)
 ============== ============ ============ ========== ========== ========== =========== ===========
-ss -40 C 3.0 V 0.364        0.0028       0.0098     -221       205        188         319
-ss 85 C 3.0 V  0.137        0.0003       0.0073     -85        205        223         248
+ss -40 C 3.0 V 0.364        0.0028       0.0098     -221       205        188         304
+ss 85 C 3.0 V  0.137        0.0003       0.0073     -85        205        223         247
 ff 85 C 3.0 V  0.019        0.0002       0.0027     33         205        194         247
-ff -40 C 3.6 V 0.007        0.0021       0.0004     60         205        178         202
+ff -40 C 3.6 V 0.007        0.0021       0.0004     60         205        178         203
 ============== ============ ============ ========== ========== ========== =========== ===========
 
 The first cut misses the transfer error and saturation rows at ss with
