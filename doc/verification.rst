@@ -124,3 +124,12 @@ need 1.33 V at full scale, so VGP falls to about 1.67 V while the rectifier
 node R sits near 1.6 V. MP3 then leaves saturation, the Wilson loop pulls WIN
 down, and the x2 input cascodes leave saturation too. The crossings stay
 listed in signoff/pending.
+
+One attempt to mend the ss crossings was run on the schematic and not kept.
+Wilson devices of twice the width (MP2, MP4 and MP6 at 120/5, MP1, MP3 and MP5
+at 80/1) met the DC rows at ss -40 C and at ss 85 C with 3.0 V (transfer error
+0.023 and 0.019 LSB, smallest margins 65 and 96 mV), but the residue rang
+without settling at full scale at ss -40 C 3.0 V, and with twice the
+compensation capacitor it rang at ff -40 C 3.3 V as well. The stage has no
+bench for the loop stability of the Wilson and of the rectifier clamp yet,
+which is listed in signoff/pending.
