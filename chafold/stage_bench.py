@@ -1,7 +1,5 @@
 """Writer of the stage_fold testbench deck from a design file."""
 
-from chafold.stage import PORTS
-
 # devices left out of the saturation margin: the clamp pair, the comparator gain
 # stage and the bit inverter switch by design, and MPCW is a gate capacitor
 UNSATURATED = {"MP5R", "MNCL", "MNCS", "MPCS", "MNI", "MPI", "MPCW"}
@@ -53,10 +51,10 @@ def _pwl():
     return " ".join(points)
 
 
-def _probe(net):
+def _probe(net, ports):
     if net == "VSS":
         return None
-    return net.lower() if net in PORTS else f"xdut.{net.lower()}"
+    return net.lower() if net in ports else f"xdut.{net.lower()}"
 
 
 def _replicas(design):
@@ -69,7 +67,7 @@ def _replicas(design):
         tag = device.name.lower()
 
         def across(net):
-            terms = [_probe(net), _probe(device.source)]
+            terms = [_probe(net, circuit.PORTS), _probe(device.source, circuit.PORTS)]
             if terms[1] is None:
                 return f"v({terms[0]})" if terms[0] else "0"
             return f"v({terms[0]})-v({terms[1]})" if terms[0] else f"-v({terms[1]})"
@@ -104,9 +102,9 @@ def bench_text(design, transient=True):
     fine_stop = design["i_ped_ua"] + design["i_max_ua"] / 4 + lsb_in
     fine_step = 2 * lsb_in / FINE_POINTS
     end_us = FIRST_STEP_US + (len(STEP_LEVELS) - 1) * STEP_HOLD_US
-    ports = {port: port.lower() for port in PORTS}
+    ports = {port: port.lower() for port in design["circuit"].PORTS}
     ports["VSS"] = "0"
-    dut = " ".join(ports[port] for port in PORTS)
+    dut = " ".join(ports[port] for port in design["circuit"].PORTS)
 
     lines = [
         "stage_fold: DC transfer, margins and step settling of one folder stage",

@@ -43,8 +43,11 @@ DRC                         ``signoff run                   6 s          one sta
 LVS                         the same run                    1 s          41 devices
 Extraction                  the same run                    1 s          capacitance only, 1506 fF of wiring
 stage_fold at three corners the same run, spec check        75 s         three corners in parallel
-Whole CI                    ``HOME=$(mktemp -d) bash        1 min 43 s   on this machine, with the virtual
-                            .ci/run`` on a fresh clone                   environment built from PyPI
+Python tests                ``pytest tests`` in the same    28 s         including four ngspice runs of stage_fold
+                            CI run                                       at tt, one with its transient
+Whole CI                    ``HOME=$(mktemp -d) bash        2 min 1 s    4 min 19 s of CPU time, so about 2.5 min
+                            .ci/run`` on a fresh clone                   on two cores; the virtual environment is
+                                                                         built from PyPI
 =========================== =============================== ============ ==========================================
 
 CI projection
@@ -64,7 +67,7 @@ stage, at about 200 ns, would make every ramp several times longer.
 =============================== ============== ==============
 Run                             CPU time       Status
 =============================== ============== ==============
-Python tests and the virtual    0.5 min        measured
+Python tests and the virtual    1 min          measured
 environment
 stage (drc, lvs, pex,           1.5 min        measured
 stage_fold at three corners)
