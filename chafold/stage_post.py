@@ -120,9 +120,9 @@ def dc_figures(table, fine_table, i_max, i_ped, vdd):
     bit_edge = first_crossing(2 * (fine_table["_scale"] - i_ped), fine_table["v(bit)"], vdd / 2)
     if bit_edge is None:
         bit_edge = first_crossing(stage_input, table["v(bit)"], vdd / 2)
-        notes.append("the bit does not switch within one LSB of the nominal fold; the coarse sweep gives its edge")
+        notes.append("the bit does not rise within one LSB of the nominal fold; the coarse sweep gives its edge")
     if bit_edge is None:
-        notes.append("the bit never switches over the sweep; the offset is given as the distance to the far end")
+        notes.append("the bit never rises through VDD/2 over the sweep; the offset is given as the distance to the far end")
         bit_edge = stage_input[0] if reference - stage_input[0] > stage_input[-1] - reference else stage_input[-1]
     figures["bit_offset_lsb"] = (bit_edge - reference) / lsb
     figures["bit_offset_abs_lsb"] = abs(figures["bit_offset_lsb"])

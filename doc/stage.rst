@@ -206,7 +206,7 @@ settle_fold_ns       the same for the seven steps that start or end beside the f
 
 A window that ends before the step has settled gives the whole window (1200 ns)
 and a note. A residue without a fold gives a fold error of half the range, and
-a bit that never switches gives the distance to the far end of the sweep, so
+a bit that never rises gives the distance to the far end of the sweep, so
 that a broken stage fails its rows instead of stopping the run. The post script
 exits non-zero only when a table is missing, short or garbled.
 
