@@ -4,8 +4,8 @@ Design review findings
 The converter's plan was reviewed before transistor design, and a second
 reading of the plan and its specification added four cases. Each finding is
 kept here with the case that showed it, its severity, the fix, and the test,
-run or open row that covers it. An open row is a line of the sign-off pending list
-and stays printed until its test exists and passes.
+run or open row that covers it. An open row is a line of the sign-off pending
+list and stays printed until its test exists and passes.
 
 First review
 ------------
