@@ -102,6 +102,6 @@ def test_reference_step_moves_fold_and_bit_together(tmp_path):
 
 def test_settling_matches_hand_calculation(tmp_path):
     design, _, dc_table, _ = simulate(tmp_path, transient=True)
-    tran_table = read_table(tmp_path / "stage_tran.txt", ["residue", "v(bit)"])
+    tran_table = read_table(tmp_path / "stage_tran.txt", ["residue", "v(bit)", "i(vinm)"])
     settling, _ = step_figures(dc_table, tran_table, design["i_max_ua"] * 1e-6, design["i_ped_ua"] * 1e-6, 3.3)
     assert ratio_ok(settling["settle_ns"], HAND_SETTLE_NS)
