@@ -1,7 +1,10 @@
-PYTHON ?= python3
 PDK_ROOT ?= /opt/pdk
 PDK := ihp-sg13g2
 export PDK_ROOT PDK
+
+VENV := .venv
+PYTHON := $(VENV)/bin/python
+export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
 DESIGNS := fold_stage
 
@@ -15,16 +18,22 @@ BENCH := chafold/stage_bench.py
 
 all: $(DESIGNS:%=build/spice/%.spice) $(DESIGNS:%=build/gds/%.gds)
 
-build/spice/%.spice: designs/%.json $(CORE) $(NETLISTER)
+# the environment is made once and refreshed when the package's requirements change
+$(VENV)/installed: pyproject.toml
+	python3 -m venv $(VENV)
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check -e '.[test]'
+	touch $@
+
+build/spice/%.spice: designs/%.json $(CORE) $(NETLISTER) | $(VENV)/installed
 	$(PYTHON) -m chafold netlist $< -o $@
 
-build/gds/%.gds: designs/%.json $(CORE) $(LAYOUT)
+build/gds/%.gds: designs/%.json $(CORE) $(LAYOUT) | $(VENV)/installed
 	$(PYTHON) -m chafold layout $< -o $@
 
 # the deck is committed, so it is rebuilt on request only and a test holds it current
 benches: benches/stage_fold.sp
 
-benches/stage_fold.sp: designs/fold_stage.json $(CORE) $(BENCH)
+benches/stage_fold.sp: designs/fold_stage.json $(CORE) $(BENCH) | $(VENV)/installed
 	$(PYTHON) -m chafold bench $< -o $@
 
 test: all
