@@ -1,0 +1,34 @@
+# fold6: made-up budgets whose ss corner lacks dnl_mc_lsb
+kind = "analog"
+kit = "ihp-sg13g2"
+
+[[corner]]
+name = "tt"
+params = {dnl_mc_lsb = 0.75}
+
+[[corner]]
+name = "ss"
+
+[[corner]]
+name = "ff"
+params = {dnl_mc_lsb = 0.75}
+
+[[spec]]
+name = "dnl"
+max = 0.5
+unit = "LSB"
+
+[[spec]]
+name = "inl"
+max = 0.5
+unit = "LSB"
+
+[[spec]]
+name = "settling"
+max = 1000
+unit = "ns"
+
+[[spec]]
+name = "supply"
+max = 2.0
+unit = "mA"
