@@ -66,7 +66,7 @@ def diode_settle(capacitance, device, start, final, tolerance):
     taken on the logarithm of the distance.
     """
     distance = np.abs(np.asarray(final) - np.asarray(start))
-    tolerance = np.asarray(tolerance)
+    tolerance = np.minimum(np.asarray(tolerance, float), np.maximum(distance, 1e-30))
     upper = np.log(np.maximum(distance, tolerance))
     lower = np.log(tolerance)
     half = (upper - lower) / 2
@@ -93,7 +93,7 @@ def buffered_settle(gate_capacitance, input_capacitance, device, follower, follo
     """
     gm_follower = follower.gm(follower_current)
     distance = np.abs(np.asarray(final) - np.asarray(start))
-    tolerance = np.asarray(tolerance)
+    tolerance = np.minimum(np.asarray(tolerance, float), np.maximum(distance, 1e-30))
     # the loop's tail follows the gm at the larger of the two currents in both
     # directions (buffered_mirror testbench, 40 uA and 1 pF: 48.5 ns up, 35 ns down)
     loop_gm = device.gm(np.maximum(np.maximum(start, final), 1e-12))
@@ -114,11 +114,14 @@ def cascade(poles, delays=()):
     """Settling of a cascade of nodes from each node's own (time, time constant).
 
     The slowest node's own settling sets the tail and every other node adds
-    its time constant as a delay (the Elmore sum), so poles in series do not
-    each spend their whole settling time; slewing nodes add their slew time.
+    its time constant as a delay (the Elmore sum), or its own settling time
+    where that is shorter, so poles in series do not each spend their whole
+    settling time; slewing nodes add their slew time.
     """
     times = np.stack(np.broadcast_arrays(*[t for t, _ in poles]))
     taus = np.stack(np.broadcast_arrays(*[tau for _, tau in poles]))
+    # a node that needs less than one time constant delays the rest by its own time only
+    delay = np.minimum(taus, times)
     slowest = np.argmax(times, axis=0)
-    others = taus.sum(axis=0) - np.take_along_axis(taus, slowest[None], 0)[0]
+    others = delay.sum(axis=0) - np.take_along_axis(delay, slowest[None], 0)[0]
     return times.max(axis=0) + others + sum(delays)

@@ -691,11 +691,17 @@ class StageNodes:
         self.stage = stage
 
 
-def stage_times(nodes, previous_output_drains, currents, tolerance_in, tolerance_out):
-    """Time to the bit and to the settled output of one stage for one step."""
+def stage_times(nodes, previous_output_drains, currents, tolerance_in, tolerance_out, tolerance_excess=None):
+    """Settling of every node of one stage for one step, and the slew time of A.
+
+    tolerance_in applies to the input diode, tolerance_out to the Wilson
+    nodes and tolerance_excess (half of tolerance_out unless given) to E.
+    """
     stage = nodes.stage
     buffered = stage.structure == "buffered"
     x_a, x_b = currents
+    if tolerance_excess is None:
+        tolerance_excess = tolerance_out / 2
     gain = stage.gain
     e_a = gain * x_a - stage.i_max / 2 - gain * stage.pedestal
     e_b = gain * x_b - stage.i_max / 2 - gain * stage.pedestal
@@ -715,11 +721,11 @@ def stage_times(nodes, previous_output_drains, currents, tolerance_in, tolerance
     if buffered:
         t_e = buffered_settle(
             nodes.excess_gates, nodes.excess_drains + WIRING["E"], nodes.excess_device, nodes.n_follower,
-            stage.buffer, d_a, d_b, tolerance_out / 2,
+            stage.buffer, d_a, d_b, tolerance_excess,
         )
     else:
         t_e = diode_settle(nodes.excess_gates + nodes.excess_drains + WIRING["E"], nodes.excess_device,
-                           d_a, d_b, tolerance_out / 2)
+                           d_a, d_b, tolerance_excess)
 
     crossing = (e_a > 0) != (e_b > 0)
     if buffered:
@@ -738,12 +744,14 @@ def chain_settling(stages, nodes, bits, levels=None):
     While stage 1 moves, the residues after it sweep through their range, so
     every stage recovers from the last extreme its input reaches on the way
     (the input taken along a straight path from the start to the end level).
-    The nodes of all stages form one cascade. A stage's bit is final when
-    the nodes before its comparator have settled to the precision that the
-    stage's weight asks for and node A has slewed across the dead zone; the
-    residue passed on does not wait for A, because E follows the excess
-    current whichever side of the clamp conducts. The chain has settled when
-    the last bit has.
+    The nodes of all stages form one cascade. The final code needs every
+    stage's excess on its final side, so a stage's input needs settling only
+    to the margin of its own excess and of every excess after it, divided
+    by the gains on the way (bit_margins). A stage's bit is final when the
+    nodes before its comparator have settled and node A has slewed across the
+    dead zone; the residue passed on does not wait for A, because E follows
+    the excess current whichever side of the clamp conducts. The chain has
+    settled when the last bit has.
     """
     model_i = [stage.i_max for stage in stages]
     pedestal = stages[0].pedestal
@@ -751,21 +759,32 @@ def chain_settling(stages, nodes, bits, levels=None):
     results = {}
     path = np.linspace(0.0, 1.0, PATH_POINTS).reshape((PATH_POINTS,) + (1,) * np.ndim(model_i[0]))
     for name, start_lsb, end_lsb in levels or step_levels(bits):
-        inputs, _ = levels_to_states(model_i, pedestal, (start_lsb + (end_lsb - start_lsb) * path) * lsb)
+        inputs, excesses = levels_to_states(model_i, pedestal, (start_lsb + (end_lsb - start_lsb) * path) * lsb)
         x_b = [x[-1] for x in inputs]
         x_a = [last_extreme(x) for x in inputs]
+        margins = bit_margins(stages, [e[-1] for e in excesses])
         poles = []
         settle = 0.0
         for k, stage in enumerate(stages):
-            tolerance_out = 2 ** (k + 1) * lsb / 2 * stage.i_max / model_i[0]
-            tolerance_in = lsb / 2 if k == 0 else 2**k * lsb / 2 * stages[k - 1].i_max / model_i[0]
             previous = nodes[k - 1].output_drains if k else 0.0
-            own, t_a = stage_times(nodes[k], previous, (x_a[k], x_b[k]), tolerance_in, tolerance_out)
+            following = margins[k + 1] if k + 1 < len(stages) else np.inf
+            own, t_a = stage_times(nodes[k], previous, (x_a[k], x_b[k]), margins[k], stage.gain * margins[k],
+                                   following / 2)
             front = [own["IIN"], own["WIN"], own["VGP"]]
             settle = np.maximum(settle, cascade(poles + front, [t_a]))
             poles = poles + front + [own["E"]]
         results[name] = settle
     return results
+
+
+def bit_margins(stages, excesses):
+    """Largest error of each stage's input current that leaves every bit from it on final."""
+    margins = [None] * len(stages)
+    following = np.inf
+    for k in range(len(stages) - 1, -1, -1):
+        following = np.minimum(np.abs(excesses[k]), following) / stages[k].gain
+        margins[k] = following
+    return margins
 
 
 PATH_POINTS = 65

@@ -108,3 +108,18 @@ def test_buffered_mirror_settling_follows_bench(case):
     down, _ = buffered_settle(gate, node, device, follower, current_ua * 1e-6, 30e-6, 10e-6, tolerance)
     assert within(up * 1e9, measured.MIRROR[case][0], FACTOR)
     assert within(down * 1e9, measured.MIRROR[case][1], FACTOR)
+
+
+def test_chain_model_bounds_the_slowest_step_of_the_probe(first_cut):
+    slowest = max(first_cut["chain_ns"].values())
+    assert slowest >= measured.CHAIN_SLOWEST_NS
+    assert within(slowest, measured.CHAIN_SLOWEST_NS, FACTOR)
+
+
+def test_chain_model_follows_the_full_scale_step_up(first_cut):
+    assert within(first_cut["chain_ns"]["full_up"], measured.CHAIN["full_up"], FACTOR)
+
+
+@pytest.mark.xfail(strict=True, reason="model 832 ns against 61 ns: the residue dips instead of sweeping when the excess falls")
+def test_chain_model_follows_the_full_scale_step_down(first_cut):
+    assert within(first_cut["chain_ns"]["full_down"], measured.CHAIN["full_down"], FACTOR)

@@ -62,3 +62,15 @@ MIRROR = {
 MIRROR_GATE_PF = 1.883
 MIRROR_INPUT_PF = 0.027
 MIRROR_PLAIN_PF = 1.657
+
+# benches/chain_probe.sp on six copies of the extracted first-cut stage at tt,
+# read by chafold.chain_post: time to the last bit crossing, in ns
+CHAIN = {
+    "full_up": 375.4,
+    "full_down": 61.2,
+    "stage1_below_from_low": 370.8,
+    "stage1_above_from_low": 408.9,
+    "stage1_below_from_high": 438.0,
+    "stage1_above_from_high": 510.2,
+}
+CHAIN_SLOWEST_NS = 510.2
