@@ -1,8 +1,9 @@
 Design review findings
 ======================
 
-The converter's plan was reviewed before transistor design, and a second
-reading of the plan and its specification added four cases. Each finding is
+The converter's plan was reviewed before transistor design, a second reading
+of the plan and its specification added four cases, and a review of the
+built first-cut stage added five findings. Each finding is
 kept here with the case that showed it, its severity, the fix, and the test,
 run or open row that covers it. An open row is a line of the sign-off pending
 list and stays printed until its test exists and passes.
@@ -16,11 +17,14 @@ ID   Finding                      Failing case                             Sever
 R1   A full-scale step settles    The step ends with 0.156 uA in the       critical A pedestal in every signal branch,       stage_fold rows settling and settling_fold
      far too slowly               stage 1 input diode; the first-cut x2             removed by matched sinks. The stage      (open: 205 ns to 247 ns on the extracted
                                   mirror alone needs about 420 ns for the           carries P_i = 10 uA at its interface     layout); fold6:spec:settling (open, no
-                                  LSB to become final.                              and P_e = 5 uA in the excess mirror.     settle bench); the sizer's settling
-                                                                                                                             prediction (open with chafold:sizer)
-R2   Error referral gives stage 2 At codes 31 and 32 stage 2 works at the  critical DNL at a fold counts stage k and stage   chafold:sizer (open): the referral test
-     half its real weight         top of its range; a 1% error of its               k+1 top-of-range errors; stages 1 and 2  against the numpy chain model comes with
-                                  reference copy gives 0.32 LSB of DNL.             sized alike.                             the sizer, as does the MSB sigma row
+                                  LSB to become final.                              and P_e = 5 uA in the excess mirror.     settle bench); the sizer's settling model
+                                                                                                                             against stage_fold at two pedestals
+                                                                                                                             (tests/test_prediction.py)
+R2   Error referral gives stage 2 At codes 31 and 32 stage 2 works at the  critical DNL at a fold counts stage k and stage   the referral and the weight of every ratio
+     half its real weight         top of its range; a 1% error of its               k+1 top-of-range errors; stages 1 and 2  against the numpy chain
+                                  reference copy gives 0.32 LSB of DNL.             sized alike.                             (tests/test_folding.py); the MSB sigma row
+                                                                                                                             against lin_mc stays open with
+                                                                                                                             fold6:spec:dnl_mc
 R3   The x2 excess mirror loses   With a diode m_n6 and an op-amp          major    The x2 copy is held by regulated         stage_fold rows opamp_headroom (1426 mV
      regulation                   controlled cascode the op-amp sits at             cascodes on both sides of the mirror     worst) and saturation (60 mV worst) at
                                   the rail over the top quarter of every            (see the stage description for why the   every corner, on the extracted layout
@@ -29,7 +33,8 @@ R4   Drain-voltage differences    The uncascoded I_max/2 sink sees 2.0 V   criti
      give 0.77 LSB of INL         against 0.9 V on its diode.                       and the x2 input mirror are cascoded     worst) and fold_error (0.0010 LSB) at every
                                                                                     with equal current densities.            corner; tests/test_stage_hand.py against the
                                                                                                                              hand calculation; the sizer's systematic
-                                                                                                                             terms (open with chafold:sizer)
+                                                                                                                             fold error against stage_fold
+                                                                                                                             (tests/test_prediction.py, a listed miss)
 R5   The binding ramp measures    The stage 1 fold node, about 4 MOhm at   critical The bit comes from the clamp amplifier   stage_fold row bit_offset (0.0016 LSB
      lag                          the fold, lags its DC crossing by about           of the rectifier node, which has its     worst); the lin_ramp against lin_dc row and
                                   1 us on a 15 mV/us ramp.                          own gain.                                the half-rate run (open with fold6:spec:dnl)
@@ -73,13 +78,47 @@ Case Finding                                      What was run                  
                                                                                                followed it within 0.0016 LSB. The bit
                                                                                                offset under mismatch is not budgeted yet
                                                                                                (open with chafold:sizer).
-3    Matching and settling are budgeted on        stage_fold with P_i = 10 uA and 20 uA at tt  Still open: the first cut with mirror
-     different devices and do not close           (schematic), and ten mismatch seeds at tt    devices of about 200 um2 settles in 205 ns
-     together.                                    (extracted).                                 and its stage 1 fold has a sigma of 0.22
-                                                                                               LSB, nearly the whole mismatch budget; 20
-                                                                                               uA of pedestal raises the supply to 290 uA
-                                                                                               a stage and makes the Wilson ring. Listed
-                                                                                               with chafold:sizer.
+3    Matching and settling are budgeted on        stage_fold with P_i = 10 uA and 20 uA at tt  The sizer closes mismatch, settling, supply
+     different devices and do not close           (schematic), and ten mismatch seeds at tt    and headroom on one device set
+     together.                                    (extracted); ``python -m chafold size        (tests/test_sizing.py, tests/test_sizer.py,
+                                                  --bits 6`` for both structures.              tests/test_grid.py). Its verdict, in the
+                                                                                               sizing description, is that no point of
+                                                                                               either structure meets the settling budget
+                                                                                               within the other rows, so
+                                                                                               fold6:spec:settling and the stage settling
+                                                                                               rows stay open.
 4    PMOS op-amp inputs lose headroom at 3.0 V.   Nothing: the stage has no PMOS input pair,   Not built yet: the rule is written into the
                                                   and fold_gm and fold_ref do not exist.       pending rows of fold_gm and fold_ref.
 ==== ============================================ ============================================ =============================================
+
+Review of the first-cut folder stage
+------------------------------------
+
+A reading of the built stage with loop-gain and transient runs found five
+faults. The stage's second cut answers them, and the sizer prices the ones
+that set its figures.
+
+==== ============================================ ======== ============================================ =============================================
+ID   Finding                                      Severity Fix                                          Covered by
+==== ============================================ ======== ============================================ =============================================
+S1   The rectifier clamp loop has almost no       critical Compensate the loop and give A a class-AB or open with chafold:stage_loops, whose bench
+     phase margin over the excess half of the              split drive                                  has phase-margin rows at every corner and
+     range (-0.1 degrees at tt, I_in = 30 uA)                                                           input level
+S2   stage_fold cannot see S1: no step ends at    major    Steps to mid-excess, A and E in the settling open with the stage's second cut
+     mid-excess, the settling figure reads only            figure, a full next-stage load, and the
+     the residue and BIT, the extraction holds             wells' junction capacitance where
+     no well capacitance and the load is one               extraction omits it
+     input gate
+S3   The bit slews through the clamp's dead zone  major    Class-AB drive of A or split level-shifted   the sizer's slew term of node A (1.7 V on
+     at node A on 5 uA (102 ns)                            drives that shrink its swing to about 0.15 V 5 uA, 0.15 V in the fixed-clamp
+                                                                                                        structure); stage:spec:settling_fold stays
+                                                                                                        open
+S4   Settling is set by heavily loaded matched    major    Every lever the sizer can price: overdrive   the sizer's settling model with plain and
+     gates at pedestal current (E 2.05 pF on 34            at the matching area, smaller devices where  buffered nodes, compared with stage_fold at
+     uS, IIN 1.9 pF on 58 uS)                              a ratio weighs little, the pedestal and      two pedestals and with the buffered_mirror
+                                                           buffered gate drive                          testbench (tests/test_prediction.py)
+S5   The rectifier runs out of headroom when hot  major    R's trip level tracks E                      the sizer's headroom rows rectifier_pass and
+     (A at 0.09 V at ff 85 C 3.0 V)                                                                     clamp_drive at tt, ss, ff and the 3.0 V
+                                                                                                        crossings; the stage rows come with its
+                                                                                                        second cut
+==== ============================================ ======== ============================================ =============================================

@@ -12,10 +12,16 @@ What runs in CI
 =================================== ===============================================
 Run                                 Contents
 =================================== ===============================================
+``make``                            the sizer for 4 to 7 bits (``python -m chafold
+                                    size``), then the netlist and layout of
+                                    fold_stage
 ``pytest tests``                    design file, netlister, layout, stage_fold post
                                     script on synthetic traces (tests/cases), and
                                     stage_fold runs at tt against the hand
-                                    calculation of the stage description
+                                    calculation of the stage description; the kit
+                                    data, the folding law, the error budget, the
+                                    settling model, the sizer against the grid and
+                                    the model against the first cut's simulations
 ``signoff run signoff/stage.toml``  lock, drc, lvs and pex of fold_stage, and the
                                     stage_fold testbench at tt, ss and ff on the
                                     extracted layout
@@ -45,6 +51,12 @@ Extraction                  the same run                    1 s          capacit
 stage_fold at three corners the same run, spec check        75 s         three corners in parallel
 Python tests                ``pytest tests`` in the same    28 s         including four ngspice runs of stage_fold
                             CI run                                       at tt, one with its transient
+Sizer, 4 to 7 bits          ``make sizing`` (one core)      6 min 58 s   both structures; 43 s to 82 s a structure
+                                                                         and chain, the 7-bit chain refused at once
+Python tests with the sizer ``pytest tests`` (one core)     3 min 25 s   the grid agreement 105 s, the size command
+                                                                         45 s, the rest under 30 s
+Grid, 6-bit plain chain     chafold.grid.least_area, three  117 s        69,984 points, about 1.7 ms a point
+                            rounds of 6^5 x 3 points
 Whole CI                    ``HOME=$(mktemp -d) bash        2 min 1 s    4 min 19 s of CPU time, so about 2.5 min
                             .ci/run`` on a fresh clone                   on two cores; the virtual environment is
                                                                          built from PyPI
@@ -67,8 +79,9 @@ stage, at about 200 ns, would make every ramp several times longer.
 =============================== ============== ==============
 Run                             CPU time       Status
 =============================== ============== ==============
-Python tests and the virtual    1 min          measured
+Python tests and the virtual    4 min          measured
 environment
+Sizer in ``make``, 4 to 7 bits  7 min          measured
 stage (drc, lvs, pex,           1.5 min        measured
 stage_fold at three corners)
 stage, fold_model (40 seeds at  1.6 min        estimate, with
@@ -86,8 +99,8 @@ fold4 and fold5 lin_ramp        15 min         estimate
 Four electrical faults with     8 min          estimate
 rebuild, extraction and lin_dc
 Two layout faults               0.5 min        estimate
-Sum                             225 min
-On two cores                    112 min        over the 45 min target
+Sum                             235 min
+On two cores                    118 min        over the 45 min target
 =============================== ============== ==============
 
 The projection is two and a half times the 45 minutes that the architecture

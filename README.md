@@ -6,21 +6,20 @@ The folder stage (fold_stage) is the only cell built so far. The cells and views
 
 ## Building and testing
 
-The project installs into a virtual environment with its test extra:
+On a fresh machine two commands set up, build and test the project:
 
 ```
-python3 -m venv .venv
-.venv/bin/pip install -e '.[test]'
-export PATH=$PWD/.venv/bin:$PATH
+make
+make test
 ```
 
 | Command | Result |
 | --- | --- |
-| `make` | The netlist (build/spice/fold_stage.spice) and layout (build/gds/fold_stage.gds) from designs/fold_stage.json |
+| `make` | Creates the virtual environment .venv with the package and its test extra when it is missing, sizes the stage chain for 4 to 7 bits (design files under designs/sized/ and the generated parts of the sizing report under doc/sizing/), and builds the netlist (build/spice/fold_stage.spice) and layout (build/gds/fold_stage.gds) from designs/fold_stage.json |
 | `make test` | `make`, then the Python tests in tests/, then `signoff run` on signoff/stage.toml and signoff/fold6.toml |
-| `make benches` | The stage_fold testbench deck (benches/stage_fold.sp), which is generated from the design file and committed |
+| `make benches` | The stage_fold and chain_probe testbench decks under benches/, which are generated from the design file and committed |
 
-A netlist or layout is rebuilt only when its design file or a chafold source that it reads has changed, and `make -n` prints the plan without running it. `PYTHON` selects the interpreter (python3 by default). `PDK_ROOT` defaults to /opt/pdk, and `PDK` is set to ihp-sg13g2 for every command.
+A target is rebuilt only when its inputs have changed, and `make -n` prints the plan without running it. `PDK_ROOT` defaults to /opt/pdk, and `PDK` is set to ihp-sg13g2 for every command. The sizer's own commands are `python -m chafold size --bits N`, which writes the design files of one chain and its report part, and `python -m chafold tables`, which runs the ngspice sweeps behind the committed gm/ID tables in chafold/tables/. The sizer and its model are described in the Sizer document, with its comparison against simulation and its verdict.
 
 ## Required tools
 
@@ -45,4 +44,4 @@ The limits files and the most that signoff/pending may hold are locked. The copi
 
 ## Continuous integration
 
-`bash .ci/run` works from the root of a clone. It installs the missing tools where Debian has them, creates .venv, installs the project with its test extra, runs `make test` and prints signoff/pending. It exits non-zero when a test or a sign-off run fails.
+`bash .ci/run` works from the root of a clone. It installs the missing tools where Debian has them, runs `make test` (which creates .venv) and prints signoff/pending. It exits non-zero when a test or a sign-off run fails.
