@@ -224,35 +224,36 @@ Every case is within a factor of 2, and the follower at 40 uA falls furthest
 (1.63 down). Without C_X every buffered case oscillated on the bench, which
 the model's compensation rule for C_X stands for.
 
-The chain model was compared once with benches/chain_probe.sp, six
-first-cut stages from bench sources on the extracted netlist at tt, whose
-settling is the time to the last bit crossing before the bits hold the final
-code (the specification's definition):
+The chain model was compared with benches/chain_probe.sp, six first-cut
+stages from bench sources at tt, on the extracted netlist and on the
+schematic. Its settling is the time to the last bit crossing before the bits
+hold the final code (the specification's definition):
 
-================================ ========= ========= =====
-Step                             Model     Probe     Ratio
-================================ ========= ========= =====
-full scale up                    731 ns    375 ns    1.95
-full scale down                  832 ns    61 ns     13.6
-code 0 end to the centre of 31   627 ns    371 ns    1.69
-code 0 end to the centre of 32   177 ns    409 ns    0.43
-code 63 end to the centre of 31  285 ns    438 ns    0.65
-code 63 end to the centre of 32  759 ns    510 ns    1.49
-slowest step                     832 ns    510 ns    1.63
-================================ ========= ========= =====
+================================ ========= ========== ========= ===============
+Step                             Model     Extracted  Schematic Model/extracted
+================================ ========= ========== ========= ===============
+full scale up                    731 ns    375 ns     301 ns    1.95
+full scale down                  832 ns    61 ns      773 ns    13.6
+code 0 end to the centre of 31   627 ns    371 ns     299 ns    1.69
+code 0 end to the centre of 32   177 ns    409 ns     281 ns    0.43
+code 63 end to the centre of 31  285 ns    438 ns     425 ns    0.65
+code 63 end to the centre of 32  759 ns    510 ns     423 ns    1.49
+slowest step                     832 ns    510 ns     773 ns    1.63
+================================ ========= ========== ========= ===============
 
 The model takes every stage after the first through the whole range of its
 input while stage 1 moves, as on a slow ramp between the two levels, and then
-asks every stage to recover. On the probe this holds for the steps whose
-excess rises, where the Wilson copy leads the excess mirror and the residue
-of stage 1 overshoots through its range (every bit glitches on the full-scale
-step up, the last one until 375 ns). When the excess falls the Wilson copy
-falls first, the residue dips instead of sweeping, and no bit after stage 1
-moves, so the full-scale step down settles in 61 ns. The model is therefore
-an upper bound for the chain, off by a factor of 1.6 on the slowest step, and
-a cascade model with the order of the two paths in it is the next refinement.
-It does not change the verdict below: the probe's slowest step is 510 ns,
-more than six times the 80 ns budget.
+asks every stage to recover. On the full-scale step up the residue of stage 1
+overshoots through its range and every later bit glitches, the last one
+until 375 ns on the extracted netlist. On the full-scale step down the last
+bit glitches late on the schematic (773 ns), while on the extracted netlist
+no bit after stage 1 moves and the step settles in 61 ns, so whether the
+downstream stages are driven through their range depends on the race between
+the Wilson copy and the excess mirror of stage 1. The model is an upper bound
+of the slowest step in both runs (832 ns against 510 ns and 773 ns). A cascade
+model with the order of the two paths in it is the next refinement, and it
+does not change the verdict below: the slowest step of the probe is 510 ns
+on the extracted netlist, more than six times the 80 ns budget.
 
 Search and grid
 ---------------
