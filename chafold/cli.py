@@ -42,20 +42,17 @@ def _layout(args):
     _write_atomic(args.output, lambda name: layout.write(name))
 
 
-def _bench(args):
-    from chafold.stage_bench import bench_text
+def _deck(module):
+    """Action that writes a testbench deck with the bench_text of a chafold module."""
 
-    design = load_design(args.design)
-    text = bench_text(design)
-    _write_atomic(args.output, lambda name: Path(name).write_text(text))
+    def write(args):
+        from importlib import import_module
 
+        design = load_design(args.design)
+        text = import_module(module).bench_text(design)
+        _write_atomic(args.output, lambda name: Path(name).write_text(text))
 
-def _chain_bench(args):
-    from chafold.chain_bench import bench_text
-
-    design = load_design(args.design)
-    text = bench_text(design)
-    _write_atomic(args.output, lambda name: Path(name).write_text(text))
+    return write
 
 
 def _tables(args):
@@ -148,8 +145,8 @@ def main(argv=None):
     for name, action, what in (
         ("netlist", _netlist, "SPICE netlist"),
         ("layout", _layout, "GDS layout"),
-        ("bench", _bench, "stage_fold testbench deck"),
-        ("chain-bench", _chain_bench, "chain_probe testbench deck"),
+        ("bench", _deck("chafold.stage_bench"), "stage_fold testbench deck"),
+        ("chain-bench", _deck("chafold.chain_bench"), "chain_probe testbench deck"),
     ):
         command = commands.add_parser(name, help=f"write the {what} of a design file")
         command.add_argument("design", help="design file (JSON)")

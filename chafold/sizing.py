@@ -74,8 +74,6 @@ COMPENSATION_F = 0.7e-12
 WIN_CONDUCTANCE = 0.64
 VGP_CONDUCTANCE = 2.8
 
-STRUCTURES = ("plain", "buffered")
-
 # chains that the specification holds as stretch targets
 STRETCH_BITS = (7,)
 
