@@ -21,7 +21,6 @@ TRAN_STEP_NS = 0.5
 RESTARTS = 64
 TRANSITIONS = (1, CODES - 1, CODES // 2 - 1, CODES // 2, CODES // 2 + 1)
 
-NETLIST = "fold_stage.spice"
 DECK = "chain_probe.sp"
 LOG = "chain_probe.log"
 DC_TABLE = "chain_dc.txt"
@@ -30,11 +29,7 @@ CLOCK = "chain_clock"
 RESTART = "chain_restart"
 SKIP = "chain_skip"
 CORNERS = ("tt", "ss", "ff")
-
-# elements of the stage_fold sections that serve its single stage, and are
-# replaced here by the chain's own input, references and residue meters
-BIAS_MEMBER, BIAS_OWN = "ibn", ("iin", "vinm", "iref")
-LOAD_MEMBER, LOAD_OWN = "xld", ("vout",)
+DESIGN = "designs/sized/fold6_stage_a.json"
 
 # levels of the step sequence in r0; low and high lie half an LSB outside
 # T_1 and T_63, c31 and c32 are the centres of the codes beside the stage 1 fold
@@ -79,6 +74,10 @@ def step_names():
     return names
 
 
+def netlist_name(design):
+    return f"{design['name']}.spice"
+
+
 def lsb_ua(design):
     return design["i_max_ua"] / 2 / CODES
 
@@ -109,34 +108,13 @@ def _pwl():
     return " ".join(points)
 
 
-def _borrowed(design, member, own):
-    blocks = stage_bench.bench_text(design, transient=False).split("\n\n")
-    elements = [[line for line in block.splitlines() if line.strip() and not line.startswith("*")] for block in blocks]
-    found = [block for block in elements if member in (line.split()[0] for line in block)]
-    if len(found) != 1:
-        raise RuntimeError(f"the stage_fold deck has {len(found)} sections holding {member}, not one")
-    names = [line.split()[0] for line in found[0]]
-    missing = [name for name in own if name not in names]
-    if missing:
-        raise RuntimeError(f"the stage_fold section of {member} no longer holds {', '.join(missing)}")
-    return [line for line in found[0] if line.split()[0] not in own]
-
-
-def bias_lines(design):
-    return _borrowed(design, BIAS_MEMBER, BIAS_OWN)
-
-
-def load_lines(design):
-    return _borrowed(design, LOAD_MEMBER, LOAD_OWN)
-
-
 def _instances(design):
     lines = []
     for stage in range(1, STAGES + 1):
         nets = {"IIN": f"in{stage}", "IOUT": f"out{stage}", "BIT": bit_net(stage), "IREF": f"iref{stage}", "VSS": "0"}
         following = f"in{stage + 1}" if stage < STAGES else "ld"
         ports = " ".join(nets.get(port, port.lower()) for port in design["circuit"].PORTS)
-        lines.append(f"xs{stage} {ports} fold_stage")
+        lines.append(f"xs{stage} {ports} {design['name']}")
         lines.append(f"vout{stage} out{stage} {following} 0")
     return lines
 
@@ -190,27 +168,29 @@ def bench_text(design):
 
     lines = [
         "chain_probe: DC transfer and step settling of six folder stages in a chain",
-        "* written by python -m chafold chain-bench designs/fold_stage.json (make benches/chain_probe.sp)",
+        f"* written by python -m chafold chain-bench from the design file of {design['name']} (make benches)",
         f".param i_max={design['i_max_ua']:g}u i_ped={i_ped:g}u",
         f".param lsb_drive={{i_max/{2 * CODES}}}",
         f".param {levels}",
         "",
-        f"* the run folder holds the schematic or the extracted stage as {NETLIST}",
-        f".include {NETLIST}",
+        f"* the run folder holds the schematic or the extracted stage as {netlist_name(design)}",
+        f".include {netlist_name(design)}",
         "",
         "* supplies, with the bench bias on its own so that vdd carries the stages alone",
         "vdd vdd 0 {vdd}",
         "vddb vddb 0 {vdd}",
         "",
-        "* r0 on the pedestal into stage 1, one I_max/2 reference a stage, bias buses of stage_fold",
+        "* r0 on the pedestal into stage 1, one I_max/2 reference a stage, the bias buses of stage_fold",
         f"iin vddb iinm dc {{i_ped}} pwl({_pwl()})",
         "vinm iinm in1 0",
         *references,
-        *bias_lines(design),
+        *stage_bench.bias_lines(design),
         "",
         "* stage k drives G[6-k] and meters its residue into the next input diode",
         *_instances(design),
-        *load_lines(design),
+        "",
+        "* input of the next stage as the load of stage 6, as in stage_fold",
+        *stage_bench.load_lines(design),
         "",
         ".control",
         "* The transient operating point that ngspice tries after source stepping drives iin",
@@ -294,8 +274,13 @@ def prepare(folder, deck, netlist, design, corner, vdd, temp):
         stage = Path(netlist).read_text()
     except OSError as err:
         raise DesignError(f"cannot read {err.filename}: {err.strerror}") from None
-    if ".subckt fold_stage " not in stage.lower():
-        raise DesignError(f"{netlist} holds no fold_stage subcircuit")
+    if f".subckt {design['name']} " not in stage.lower():
+        raise DesignError(f"{netlist} holds no {design['name']} subcircuit")
+    lines = text.splitlines()
+    written = [line for line in bench_text(design).splitlines() if line.startswith((".param", ".include"))]
+    stale = [line for line in written if line not in lines]
+    if stale:
+        raise DesignError(f"{deck} was not written from this design file ({stale[0]} is missing)")
     init = (kit.root / "libs.tech" / "ngspice" / ".spiceinit").read_text()
 
     folder.mkdir(parents=True, exist_ok=True)
@@ -304,7 +289,7 @@ def prepare(folder, deck, netlist, design, corner, vdd, temp):
     for name in (DC_TABLE, TRAN_TABLE, LOG):
         (folder / name).unlink(missing_ok=True)
     (folder / ".spiceinit").write_text(init + "\nset num_threads=1\n")
-    (folder / NETLIST).write_text(stage)
+    (folder / netlist_name(design)).write_text(stage)
     (folder / DECK).write_text(run_text(text, kit, corner, vdd, temp))
     return folder
 
@@ -314,7 +299,7 @@ def main(argv=None):
     parser.add_argument("folder", help="run folder, under build/ or /tmp")
     parser.add_argument("--netlist", required=True, help="stage netlist, schematic or extracted")
     parser.add_argument("--deck", default="benches/chain_probe.sp", help="chain_probe deck")
-    parser.add_argument("--design", default="designs/fold_stage.json", help="design file of the stage")
+    parser.add_argument("--design", default=DESIGN, help="design file of the stage")
     parser.add_argument("--corner", default="tt", help="process corner of the kit's MOS models")
     parser.add_argument("--vdd", type=float, default=3.3)
     parser.add_argument("--temp", type=float, default=27.0)

@@ -11,6 +11,7 @@ from chafold.chain_bench import (
     CLOCK,
     CODES,
     DC_TABLE,
+    DESIGN,
     LEVEL_CODES,
     LOG,
     RESTART,
@@ -279,7 +280,7 @@ def _supply(tables):
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="chafold.chain_post")
     parser.add_argument("run", help="folder the chain_probe deck ran in")
-    parser.add_argument("--design", default="designs/fold_stage.json", help="design file of the stage")
+    parser.add_argument("--design", default=DESIGN, help="design file of the stage")
     parser.add_argument("--log", default=None, help=f"output of ngspice (default: RUN/{LOG})")
     args = parser.parse_args(argv)
     folder = Path(args.run)

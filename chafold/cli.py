@@ -35,11 +35,17 @@ def _netlist(args):
 
 
 def _layout(args):
-    from chafold.layout import build_layout
+    from chafold.layout import build_layout_wells, chain_height, wells_text
 
     design = load_design(args.design)
-    layout = build_layout(design)
+    height = chain_height([design, *(load_design(path) for path in args.frame)])
+    layout, wells = build_layout_wells(design, height)
     _write_atomic(args.output, lambda name: layout.write(name))
+    if args.wells:
+        frame = f" --frame {' '.join(args.frame)}" if args.frame else ""
+        command = f"python -m chafold layout {args.design} -o {args.output}{frame} --wells {args.wells}"
+        text = wells_text(design["name"], wells, command)
+        _write_atomic(args.wells, lambda name: Path(name).write_text(text))
 
 
 def _deck(module):
@@ -93,7 +99,7 @@ def _size(args):
 
     spec = sizing.read_spec(args.bits, args.limits)
     kitdata = sizing.read_kit(args.kit)
-    structures = sizer.FREE if args.structure == "both" else (args.structure,)
+    structures = tuple(sizer.FREE) if args.structure == "all" else (args.structure,)
     results, refusals = [], []
     for structure in structures:
         try:
@@ -110,9 +116,11 @@ def _size(args):
         for refusal in refusals:
             print(f"chafold: {refusal} (a stretch chain, reported only)", file=sys.stderr)
         return
-    # a structure that settles in time wins by area, otherwise the faster one wins
+    # only a structure that chafold.stage builds gets design files; one that
+    # settles in time wins by area, otherwise the faster one wins
+    built = [r for r in results if r.structure in sizer.BUILT] or results
     chosen = min(
-        results,
+        built,
         key=lambda r: (not r.settling_met, float(r.evaluation.area_um2[0]) if r.settling_met else r.best_settling_ns),
     )
     if not chosen.settling_met:
@@ -147,10 +155,15 @@ def main(argv=None):
         ("layout", _layout, "GDS layout"),
         ("bench", _deck("chafold.stage_bench"), "stage_fold testbench deck"),
         ("chain-bench", _deck("chafold.chain_bench"), "chain_probe testbench deck"),
+        ("fold-bench", _deck("chafold.fold_model"), "fold_model testbench deck"),
     ):
         command = commands.add_parser(name, help=f"write the {what} of a design file")
         command.add_argument("design", help="design file (JSON)")
         command.add_argument("-o", "--output", required=True, help="file to write")
+        if name == "layout":
+            command.add_argument("--frame", nargs="+", default=[], metavar="DESIGN",
+                                 help="the other designs of the chain, whose stages share the frame height")
+            command.add_argument("--wells", metavar="FILE", help="also write the drawn n-wells with their nets (JSON)")
         command.set_defaults(action=action)
 
     command = commands.add_parser("tables", help="run the ngspice sweeps and write the gm/ID tables")
@@ -160,7 +173,7 @@ def main(argv=None):
 
     command = commands.add_parser("size", help="size the stage chain for least area and write its design files")
     command.add_argument("--bits", type=int, required=True, choices=(4, 5, 6, 7), help="resolution of the chain")
-    command.add_argument("--structure", default="both", choices=("both", "plain", "buffered"))
+    command.add_argument("--structure", default="all", choices=("all", "plain", "buffered", "tracking"))
     command.add_argument("--limits", default="signoff", help="folder of the foldN.limits.toml files and the pending list")
     command.add_argument("--designs", default="designs/sized", help="folder for the design files")
     command.add_argument("--report", default="doc/sizing", help="folder for the generated report part")

@@ -2,6 +2,7 @@
 
 import json
 import math
+import re
 from pathlib import Path
 
 from chafold import stage
@@ -43,9 +44,13 @@ def check_design(data, origin="design"):
         kit = get_kit(data["kit"])
     except KitError as err:
         raise DesignError(f"{origin}: {err}") from None
-    circuit = CIRCUITS.get(data["cell"])
-    if circuit is None:
+    module = CIRCUITS.get(data["cell"])
+    if module is None:
         raise DesignError(f"{origin}: unknown cell {data['cell']!r}")
+    structure = data.get("structure", "plain")
+    if structure not in module.STRUCTURES:
+        raise DesignError(f"{origin}: {data['cell']} has no circuit of the {structure!r} structure")
+    circuit = module.circuit(structure)
     _positive(data["i_max_ua"], "i_max_ua")
     _positive(data["i_ped_ua"], "i_ped_ua")
 
@@ -71,7 +76,11 @@ def check_design(data, origin="design"):
             raise DesignError(f"{name}: finger width {width / fingers:g} um is under the kit's {kit.min_width_um} um")
         if length < kit.min_length_um:
             raise DesignError(f"{name}: length {length:g} um is under the kit's {kit.min_length_um} um")
+    name = data.get("name", data["cell"])
+    if not isinstance(name, str) or not re.fullmatch(r"[a-z][a-z0-9_]*", name):
+        raise DesignError(f"{origin}: name must be a lower-case cell name, not {name!r}")
     data = dict(data)
     data["kit"] = kit
     data["circuit"] = circuit
+    data["name"] = name
     return data

@@ -10,8 +10,8 @@ def netlist_text(design):
     circuit = design["circuit"]
     models = {"nmos": kit.nmos_model, "pmos": kit.pmos_model}
     lines = [
-        f"* {circuit.CELL}: written by chafold.netlist from its design file",
-        f".subckt {circuit.CELL} {' '.join(circuit.PORTS)}",
+        f"* {design['name']}: written by chafold.netlist from its design file",
+        f".subckt {design['name']} {' '.join(circuit.PORTS)}",
     ]
     for device in circuit.DEVICES:
         size = design["devices"][device.name]
@@ -19,5 +19,5 @@ def netlist_text(design):
             f"X{device.name} {device.drain} {device.gate} {device.source} {device.bulk} "
             f"{models[device.kind]} w={_um(size['w_um'])} l={_um(size['l_um'])} ng={size['ng']}"
         )
-    lines.append(f".ends {circuit.CELL}")
+    lines.append(f".ends {design['name']}")
     return "\n".join(lines) + "\n"

@@ -19,7 +19,11 @@ FREE = {
     "plain": ("gm_id_in", "gm_id_n", "gm_id_p", "i_max_ua", "pedestal_ua", "taper", "rppd_w_um"),
     "buffered": ("gm_id_in", "gm_id_n", "gm_id_p", "i_max_ua", "pedestal_ua", "taper", "buffer_ua", "rppd_w_um"),
 }
-FIXED_KNOBS = {"plain": {"buffer_ua": 0.0}, "buffered": {}}
+FREE["tracking"] = FREE["plain"]
+FIXED_KNOBS = {"plain": {"buffer_ua": 0.0}, "buffered": {}, "tracking": {"buffer_ua": 0.0}}
+
+# structures that chafold.stage can build; the others are sized for comparison
+BUILT = ("tracking",)
 
 
 @dataclass
@@ -221,20 +225,37 @@ def design_files(result, kit_name="ihp-sg13g2"):
         w_e, l_e = groups["source"]
         devices["MPE"] = _device(w_e, l_e)
         devices["MPEC"] = _device(w_e, sizing.CASCODE_L_UM)
-        for name, (w, l, ng) in sizing.FIXED.items():
-            devices[name] = {"w_um": w, "l_um": l, "ng": ng}
         i_max = float(np.asarray(model.i_max[stage])[0]) * 1e6
+        pedestal = result.knobs["pedestal_ua"]
+        if result.structure == "tracking":
+            for name, (w, l, ng) in sizing.FIXED_TRACKING.items():
+                devices[name] = {"w_um": w, "l_um": l, "ng": ng}
+            for name in ("MPFNB", "MPCS"):
+                devices[name] = dict(devices["MPE"])
+            for name in ("MNSFB", "MNSEB"):
+                devices[name] = dict(devices["MNP1"])
+            pull_up = w_e * sizing.COMPARATOR_BIAS_A * 1e6 / (pedestal / 2)
+            devices["MPIB"] = _device(pull_up, l_e)
+            compensation = sizing.COMPENSATION_SHARE * 3 * w_w * l_w / sizing.COMPENSATION_L_UM
+            devices["MPCW"] = _device(compensation, sizing.COMPENSATION_L_UM)
+        else:
+            for name, (w, l, ng) in sizing.FIXED.items():
+                devices[name] = {"w_um": w, "l_um": l, "ng": ng}
         data = {
             "generator": f"written by python -m chafold size --bits {result.spec.bits} (chafold.sizer); do not edit",
             "kit": kit_name,
             "cell": "fold_stage",
+            "name": f"fold{result.spec.bits}_stage_{c}",
             "structure": result.structure,
             "stage_class": c,
             "stages": [k + 1 for k, cls in enumerate(model.classes) if cls == c],
             "i_max_ua": round(i_max, 4),
-            "i_ped_ua": round(result.knobs["pedestal_ua"], 4),
+            "i_ped_ua": round(pedestal, 4),
             "devices": devices,
         }
+        if 1 in data["stages"]:
+            # the stage_fold testbench's fold_ratio divides the measured fold error by this
+            data["fold_sigma_lsb"] = round(float(np.asarray(sizing.fold_sigma(evaluation)).ravel()[0]), 4)
         if result.structure == "buffered":
             data["buffers"] = {
                 "follower": {"w_um": sizing.FOLLOWER[0], "l_um": sizing.FOLLOWER[1], "ng": sizing.FOLLOWER[2]},

@@ -57,15 +57,27 @@ WIRING = {"IIN": 0.121e-12, "WIN": 0.083e-12, "VGP": 0.163e-12, "E": 0.147e-12, 
 # clamp node A: swing across the fold and drive current each way
 CLAMP_SWING_PLAIN_V = 1.7
 CLAMP_SWING_FIXED_V = 0.15
+# swing of A across the fold with the split drive of the tracking structure
+# (stage_fold schematic sweep of the class a stage at tt: 1.21 V to 0.62 V)
+CLAMP_SWING_TRACKING_V = 0.6
 CLAMP_PULL_DOWN_RATIO = 5.0
 
 # a node settles to this fraction of the half LSB its stage weight allows
 RESIDUE_SHARE = 1.0
 
-# level of R above E in the structure whose rectifier trip tracks E
-TRACKING_LEVEL_V = 0.3
+# level of R above E in the structures whose rectifier trip tracks E: assumed
+# for the buffered structure, and for the tracking structure the schematic
+# sweep of its class a stage (0.33 V to 0.41 V at full excess over tt, ss, ff
+# and the 3.0 V crossings)
+TRACKING_LEVEL_V = {"buffered": 0.3, "tracking": 0.37}
 
 COMPENSATION_F = 0.7e-12
+# the tracking structure's gate capacitor MPCW on WIN takes this share of the
+# Wilson bottom devices' gate area, so that WIN stays the dominant pole of the
+# Wilson loop as the devices grow (the first cut's 20/12 um on 3 x 60/5 um is
+# 0.27, and the stage_loops testbench found 25 degrees at 0.08 in class a)
+COMPENSATION_SHARE = 0.3
+COMPENSATION_L_UM = 12.0
 
 # conductance of the Wilson nodes in units of the gm of one bottom device: WIN
 # sees the loop through MP2, and the loop holds VGP well below 1/gm of its
@@ -104,6 +116,28 @@ FIXED = {
     "MPA78": (10.0, 10.0, 1),
     "MPCW": (20.0, 12.0, 2),
 }
+# fixed devices of the tracking structure's clamp, amplifier and comparator;
+# MPFNB, MPCS and MPIB take the excess pedestal source's length and MNSFB and
+# MNSEB the pedestal sink's size, so they run from the bias buses
+FIXED_TRACKING = {
+    "MP5R": (40.0, 1.0, 4),
+    "MNCL": (20.0, 1.0, 2),
+    "MPFN": (10.0, 1.0, 1),
+    "MNSF": (4.0, 1.0, 1),
+    "MNSE": (40.0, 1.0, 4),
+    "MNCS": (3.0, 4.0, 1),
+    "MNCA": (20.0, 10.0, 2),
+    "MNI": (40.0, 1.0, 4),
+    "MNV1": (1.0, 1.0, 1),
+    "MPV1": (2.0, 1.0, 1),
+    "MNV2": (1.0, 1.0, 1),
+    "MPV2": (2.0, 1.0, 1),
+    "MNA6": (40.0, 2.0, 4),
+    "MNA78": (40.0, 2.0, 4),
+    "MPA6": (5.0, 20.0, 1),
+    "MPA78": (5.0, 20.0, 1),
+}
+COMPARATOR_BIAS_A = 2e-6
 # followers drive the gates of the input mirror (IIN) and of the excess mirror
 # (E); the Wilson loop already holds VGP at a low impedance
 BUFFERED_NODES = 2
@@ -564,6 +598,14 @@ class Stage:
             return 0.0
         return self.vgs("nmos", FOLLOWER[:2], self.buffer, 0.5)
 
+    def regulator(self):
+        """Size of the regulator amplifier MNA78 and its bias current."""
+        if self.structure != "tracking":
+            return _fixed("MNA78"), self.amplifier
+        w_e, l_e = self.size("source")
+        w_a, l_a, _ = FIXED_TRACKING["MPA78"]
+        return FIXED_TRACKING["MNA78"][:2], self.pedestal / 2 * (w_a / l_a) / (w_e / l_e)
+
     def clamp_level(self):
         return self.vgs("nmos", _fixed("MNSF"), self.amplifier, 0.5) + self.vgs("nmos", _fixed("MNCS"), self.amplifier)
 
@@ -576,8 +618,8 @@ class Stage:
         return self.vdd - bottom - self.vgs("pmos", self.top(), current)
 
     def rectifier_node(self, excess_node):
-        if self.structure == "buffered":
-            return excess_node + TRACKING_LEVEL_V
+        if self.structure in TRACKING_LEVEL_V:
+            return excess_node + TRACKING_LEVEL_V[self.structure]
         return self.clamp_level()
 
     def excess_node(self, current):
@@ -640,7 +682,7 @@ def systematic_errors(stages):
         w_x, l_x = stage.size("excess")
         excess = _op("nmos", corner, w_x, l_x, stage.pedestal / 2)
         excess_cascode = _op("nmos", corner, w_x, CASCODE_L_UM, stage.pedestal / 2, 0.5)
-        regulator = _op("nmos", corner, *_fixed("MNA78"), stage.amplifier)
+        regulator = _op("nmos", corner, *stage.regulator()[0], stage.regulator()[1])
         errors["excess_x2"].append(
             (v_out - v_e) * excess.gds_id * _ratio(excess_cascode) * _ratio(regulator)
         )
@@ -672,7 +714,11 @@ class StageNodes:
         self.input_gates = p_in.cgg_per_um * (w_in + 2 * w_out)
         self.input_drains = junction_n * (w_in + 2 * w_out) / 2
         self.output_drains = junction_p * w_top + junction_n * 2 * w_x
-        self.win = p_top.cgg_per_um * 3 * w_top + COMPENSATION_F + junction_n * 2 * w_out + WIRING["WIN"]
+        if stage.structure == "tracking":
+            compensation = COMPENSATION_SHARE * 3 * w_w * p_w.cgg_per_um
+        else:
+            compensation = COMPENSATION_F
+        self.win = p_top.cgg_per_um * 3 * w_top + compensation + junction_n * 2 * w_out + WIRING["WIN"]
         self.vgp = p_w.cgg_per_um * 3 * w_w + WIRING["VGP"]
         self.excess_gates = p_x.cgg_per_um * 3 * w_x
         self.excess_drains = junction_p * (FIXED["MP5R"][0] + w_e) + junction_n * w_x
@@ -728,6 +774,8 @@ def stage_times(nodes, previous_output_drains, currents, tolerance_in, tolerance
     crossing = (e_a > 0) != (e_b > 0)
     if buffered:
         t_a = slew(nodes.clamp, CLAMP_SWING_FIXED_V, stage.amplifier)
+    elif stage.structure == "tracking":
+        t_a = slew(nodes.clamp, CLAMP_SWING_TRACKING_V, stage.pedestal / 2)
     else:
         rising = (e_a > 0) & (e_b <= 0)
         current = np.where(rising, stage.amplifier, CLAMP_PULL_DOWN_RATIO * stage.amplifier)
@@ -809,7 +857,15 @@ def supply_current(stages, points=129):
     for stage, x, e in zip(stages, inputs, excesses):
         buffers = BUFFERED_NODES * stage.buffer if stage.structure == "buffered" else 0.0
         extra = np.maximum(pedestal * (2 - stage.gain), 0)
-        total = total + 3 * stage.gain * x + pedestal / 2 + AMPLIFIERS * stage.amplifier + np.maximum(-e, 0)
+        if stage.structure == "tracking":
+            # two followers at P_i, the level shift and the amplifier load at P_i/2,
+            # the comparator pull-up and the two regulators
+            w_e, l_e = stage.size("source")
+            w_a, l_a, _ = FIXED_TRACKING["MPA6"]
+            amplifiers = 3 * pedestal + COMPARATOR_BIAS_A + pedestal * (w_a / l_a) / (w_e / l_e)
+        else:
+            amplifiers = AMPLIFIERS * stage.amplifier
+        total = total + 3 * stage.gain * x + pedestal / 2 + amplifiers + np.maximum(-e, 0)
         total = total + buffers + extra
     return np.max(total, axis=0)
 
@@ -854,7 +910,7 @@ def saturation_margins(stages):
         w_x, l_x = stage.size("excess")
         excess = _op("nmos", corner, w_x, l_x, excess_top)
         excess_cascode = _op("nmos", corner, w_x, CASCODE_L_UM, excess_top, 0.5)
-        regulated = stage.vgs("nmos", _fixed("MNA78"), stage.amplifier)
+        regulated = stage.vgs("nmos", *stage.regulator())
         keep("excess_mirror", regulated - excess.vdsat)
         keep("excess_cascode", low_output - regulated - excess_cascode.vdsat)
 
@@ -874,7 +930,7 @@ def saturation_margins(stages):
 
 def gate_area(geometry, classes, structure, inside_only=False):
     """Sum of W L of the chain's devices in um2, stages and their bias copies."""
-    fixed = sum(w * l for w, l, _ in FIXED.values())
+    fixed = sum(w * l for w, l, _ in (FIXED_TRACKING if structure == "tracking" else FIXED).values())
     if structure == "buffered":
         fixed += BUFFERED_NODES * (FOLLOWER[0] * FOLLOWER[1] + FOLLOWER_SINK[0] * FOLLOWER_SINK[1])
     total = 0.0
@@ -890,6 +946,11 @@ def gate_area(geometry, classes, structure, inside_only=False):
             area = area + count * (w * l + w * CASCODE_L_UM)
         w_e, l_e = groups["source"]
         area = area + w_e * l_e + w_e * CASCODE_L_UM
+        if structure == "tracking":
+            # MNSFB and MNSEB at the sink's size, MPFNB, MPCS and MPIB at most the source's,
+            # and the Wilson compensation
+            w_s, l_s = groups["sink"]
+            area = area + 2 * w_s * l_s + 3 * w_e * l_e + COMPENSATION_SHARE * 3 * w_w * l_w
         if not inside_only:
             w_r, l_r = groups["reference"]
             w_s, l_s = groups["sink"]

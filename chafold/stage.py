@@ -1,10 +1,13 @@
 """Topology of the folder stage cell fold_stage.
 
-The netlister and the layout generator both read this table; the sizes come
-from the design file.
+The netlister and the layout generator both read these tables; the sizes come
+from the design file. The plain structure is the first cut. The tracking
+structure holds R a fixed level above E and drives the clamp through a split
+level shift, with the bit taken by a comparator on A.
 """
 
 from dataclasses import dataclass
+from types import SimpleNamespace
 
 CELL = "fold_stage"
 
@@ -30,7 +33,7 @@ def _p(name, drain, gate, source, role, bulk="VDD"):
     return Device(name, "pmos", drain, gate, source, bulk, role)
 
 
-DEVICES = (
+PLAIN = (
     # input diode and x2 mirror, wide-swing cascoded
     _n("MN2", "DIN", "IIN", "VSS", "input_mirror"),
     _n("MN12A", "DX2", "IIN", "VSS", "input_mirror"),
@@ -82,3 +85,43 @@ DEVICES = (
     _p("MPA6", "Y6", "VBP", "VDD", "excess_regulator"),
     _p("MPA78", "Y78", "VBP", "VDD", "excess_regulator"),
 )
+
+
+SIGNAL_PATH = tuple(d for d in PLAIN if d.role not in ("rectifier", "comparator"))
+
+TRACKING = SIGNAL_PATH + (
+    # rectifier: MP5R passes the excess into E, MNCL supplies a deficit from
+    # VDD through the level-shifted gate GN
+    _p("MP5R", "E", "A", "R", "rectifier", bulk="R"),
+    _n("MNCL", "VDD", "GN", "R", "rectifier"),
+    _p("MPFN", "VSS", "A", "GN", "level_shift", bulk="GN"),
+    _p("MPFNB", "GN", "VBP", "VDD", "level_shift"),
+
+    # clamp amplifier: MNCS compares R with E through the follower MNSE; MNSF
+    # gives the comparator its reference L
+    _n("MNSF", "VDD", "R", "L", "clamp_amplifier"),
+    _n("MNSFB", "L", "VBN", "VSS", "clamp_amplifier"),
+    _n("MNSE", "VDD", "E", "LE", "clamp_amplifier"),
+    _n("MNSEB", "LE", "VBN", "VSS", "clamp_amplifier"),
+    _n("MNCS", "A", "R", "LE", "clamp_amplifier"),
+    _p("MPCS", "A", "VBP", "VDD", "clamp_amplifier"),
+    _n("MNCA", "VSS", "A", "VSS", "compensation"),
+
+    # bit: A against the follower level L, then two inverters
+    _n("MNI", "BN", "A", "L", "comparator"),
+    _p("MPIB", "BN", "VBP", "VDD", "comparator"),
+    _n("MNV1", "BB", "BN", "VSS", "comparator"),
+    _p("MPV1", "BB", "BN", "VDD", "comparator"),
+    _n("MNV2", "BIT", "BB", "VSS", "comparator"),
+    _p("MPV2", "BIT", "BB", "VDD", "comparator"),
+)
+
+STRUCTURES = {"plain": PLAIN, "tracking": TRACKING}
+DEVICES = PLAIN
+
+
+def circuit(structure="plain"):
+    """Cell name, ports and devices of one structure of the stage."""
+    if structure not in STRUCTURES:
+        raise KeyError(structure)
+    return SimpleNamespace(CELL=CELL, PORTS=PORTS, DEVICES=STRUCTURES[structure], STRUCTURE=structure)

@@ -8,11 +8,31 @@ from pathlib import Path
 import numpy as np
 
 from chafold.design import DesignError, load_design
-from chafold.stage_bench import REGULATOR_OUTPUTS, RESOLUTION, STEP_EDGE_NS, STEP_HOLD_US, STEP_LEVELS, step_times_us
+from chafold.stage_bench import (
+    REGULATOR_OUTPUTS,
+    RESOLUTION,
+    STEP_EDGE_NS,
+    STEP_HOLD_US,
+    STEP_LEVELS,
+    end_time_us,
+    step_kind,
+    step_times_us,
+    sweeps,
+)
 
 RISING_FIT = (0.1, 0.45)
 FALLING_FIT = (0.55, 0.9)
-FULL_RANGE_LEVELS = {"zero", "top"}
+
+# A and E count as settled within the range of their DC values over the final
+# input plus and minus half an LSB, widened by this floor. ngspice solves each
+# node only to its default reltol of 1e-3 (3.3 mV at the supply), in the DC
+# sweep and in the transient alike, while ringing, oscillation and slewing on
+# A and E reach tens of millivolts or more.
+BAND_FLOOR_V = 5e-3
+
+DC_COLUMNS = ("residue", "v(bit)", "supply", *(f"v(xdut.{net})" for net in ("y6", "y78", "a", "e", "r")))
+FINE_COLUMNS = ("residue", "v(bit)")
+TRAN_COLUMNS = ("residue", "v(bit)", "i(vinm)", "v(xdut.a)", "v(xdut.e)")
 
 
 class BenchDataError(Exception):
@@ -83,12 +103,35 @@ def first_crossing(x, y, level):
     return x[k] + (level - y[k]) * (x[k + 1] - x[k]) / (y[k + 1] - y[k])
 
 
-def settling_time(time, residue, bit, start, end, final_residue, final_bit, tolerance, vdd):
-    chosen = (time >= start) & (time < end)
-    if np.count_nonzero(chosen) < 2:
-        raise BenchDataError(f"no transient samples between {start:g} s and {end:g} s")
-    window_time = time[chosen]
-    wrong = (np.abs(residue[chosen] - final_residue) > tolerance) | ((bit[chosen] > vdd / 2) != final_bit)
+def check_sweep(table, start, stop, step, what):
+    """Refuse a DC table that does not cover its sweep, as when a point failed to converge."""
+    scale = table["_scale"]
+    if abs(scale[0] - start) > step / 2 or scale[-1] < stop - step / 2:
+        raise BenchDataError(
+            f"the {what} sweep runs from {scale[0] * 1e6:.6g} uA to {scale[-1] * 1e6:.6g} uA where the deck "
+            f"sweeps {start * 1e6:.6g} uA to {stop * 1e6:.6g} uA; a point failed to converge"
+        )
+    gaps = np.diff(scale)
+    if np.any(gaps <= 0) or np.any(gaps > 1.5 * step):
+        raise BenchDataError(f"the {what} sweep is not in steps of {step * 1e6:.6g} uA")
+
+
+def check_transient(table, end):
+    time = table["_scale"]
+    if time[-1] < end - STEP_EDGE_NS * 1e-9:
+        raise BenchDataError(f"the transient stops at {time[-1] * 1e6:.6g} us, short of {end * 1e6:.6g} us")
+
+
+def node_band(drive, values, final, half_width, floor):
+    """Range of a node's DC values over final plus and minus half_width, widened by floor each side."""
+    lower, upper = final - half_width, final + half_width
+    inside = values[(drive >= lower) & (drive <= upper)]
+    span = np.concatenate([inside, np.interp([lower, upper], drive, values)])
+    return span.min() - floor, span.max() + floor
+
+
+def settled_after(window_time, wrong, start):
+    """Time from start until wrong stays false to the end of the window; None if it is wrong at the end."""
     if wrong[-1]:
         return None
     if not wrong.any():
@@ -140,37 +183,61 @@ def dc_figures(table, fine_table, i_max, i_ped, vdd):
     )
     figures["opamp_headroom_mv"] = headroom * 1e3
     figures["supply_ua"] = float(np.max(table["supply"]) * 1e6)
+
+    conducting = stage_input > reference
+    if not conducting.any():
+        raise BenchDataError("no sweep point lies above the fold")
+    figures["rectifier_pass_mv"] = float(np.min(table["v(xdut.r)"][conducting] - table["v(xdut.e)"][conducting]) * 1e3)
+    figures["clamp_floor_mv"] = float(np.min(table["v(xdut.a)"][stage_input >= i_max / 2]) * 1e3)
     return figures, notes
 
 
 def step_figures(dc_table, tran_table, i_max, i_ped, vdd):
     lsb = i_max / 2**RESOLUTION
-    sweep = dc_table["_scale"] - i_ped
-    order = np.argsort(sweep)
+    # the stage input is twice the drive, so half an LSB of input is a quarter LSB of drive
+    half_lsb_drive = lsb / 4
+    drive = dc_table["_scale"] - i_ped
+    order = np.argsort(drive)
+    drive = drive[order]
+    final_of = {name: dc_table[name][order] for name in ("residue", "v(bit)", "v(xdut.a)", "v(xdut.e)")}
     time = tran_table["_scale"]
-    results = {"full": [], "fold": []}
+    hold = STEP_HOLD_US * 1e-6
+    kinds = {"full": "settle_ns", "fold": "settle_fold_ns"}
+    results = {name: [] for name in ("settle_ns", "settle_fold_ns", "settle_a_ns", "settle_e_ns")}
     notes = []
     for start_us, before, after in zip(step_times_us(), STEP_LEVELS, STEP_LEVELS[1:]):
         start = start_us * 1e-6
-        end = start + STEP_HOLD_US * 1e-6 - STEP_EDGE_NS * 1e-9
-        held = np.nonzero(time < end)[0]
-        if held.size == 0 or time[held[-1]] <= start:
+        end = start + hold - STEP_EDGE_NS * 1e-9
+        chosen = (time >= start) & (time < end)
+        if np.count_nonzero(chosen) < 2:
             raise BenchDataError(f"no transient samples between {start:g} s and {end:g} s")
-        drive = tran_table["i(vinm)"][held[-1]] - i_ped
-        final_residue = np.interp(drive, sweep[order], dc_table["residue"][order])
-        final_bit = np.interp(drive, sweep[order], dc_table["v(bit)"][order]) > vdd / 2
-        settled = settling_time(
-            time, tran_table["residue"], tran_table["v(bit)"], start, end, final_residue, final_bit, lsb / 2, vdd
-        )
-        kind = "full" if {before, after} <= FULL_RANGE_LEVELS else "fold"
-        if settled is None:
-            notes.append(f"the step from {before} to {after} at {start_us:g} us did not settle in its window")
-            settled = STEP_HOLD_US * 1e-6
-        results[kind].append(settled)
-    return {
-        "settle_ns": max(results["full"]) * 1e9,
-        "settle_fold_ns": max(results["fold"]) * 1e9,
-    }, notes
+        window = time[chosen]
+        final = tran_table["i(vinm)"][np.nonzero(chosen)[0][-1]] - i_ped
+        final_residue = np.interp(final, drive, final_of["residue"])
+        final_bit = np.interp(final, drive, final_of["v(bit)"]) > vdd / 2
+        wrong = {
+            "residue": np.abs(tran_table["residue"][chosen] - final_residue) > lsb / 2,
+            "BIT": (tran_table["v(bit)"][chosen] > vdd / 2) != final_bit,
+        }
+        for net in ("a", "e"):
+            low, high = node_band(drive, final_of[f"v(xdut.{net})"], final, half_lsb_drive, BAND_FLOOR_V)
+            values = tran_table[f"v(xdut.{net})"][chosen]
+            wrong[net.upper()] = (values < low) | (values > high)
+        step = f"{before} to {after} at {start_us:g} us"
+        late = [name for name, mask in wrong.items() if mask[-1]]
+        if late:
+            notes.append(f"the step from {step} did not settle in its window ({', '.join(late)})")
+        any_wrong = np.logical_or.reduce(list(wrong.values()))
+        for figure, mask in ((kinds[step_kind(before, after)], any_wrong), ("settle_a_ns", wrong["A"]),
+                             ("settle_e_ns", wrong["E"])):
+            settled = settled_after(window, mask, start)
+            results[figure].append((hold if settled is None else settled, step))
+    figures = {}
+    for figure, steps in results.items():
+        settled, step = max(steps, key=lambda item: item[0])
+        figures[figure] = settled * 1e9
+        notes.append(f"slowest step of {figure}: {step}")
+    return figures, notes
 
 
 def main(argv=None):
@@ -187,10 +254,13 @@ def main(argv=None):
         vdd = float(vdd)
         i_max = design["i_max_ua"] * 1e-6
         i_ped = design["i_ped_ua"] * 1e-6
-        dc_columns = ["residue", "v(bit)", "supply"] + [f"v(xdut.{net.lower()})" for net in REGULATOR_OUTPUTS]
-        dc_table = read_table(Path(args.run) / "stage_dc.txt", dc_columns)
-        fine_table = read_table(Path(args.run) / "stage_fine.txt", ["residue", "v(bit)"])
-        tran_table = read_table(Path(args.run) / "stage_tran.txt", ["residue", "v(bit)", "i(vinm)"])
+        dc_table = read_table(Path(args.run) / "stage_dc.txt", DC_COLUMNS)
+        fine_table = read_table(Path(args.run) / "stage_fine.txt", FINE_COLUMNS)
+        tran_table = read_table(Path(args.run) / "stage_tran.txt", TRAN_COLUMNS)
+        ranges = sweeps(design)
+        check_sweep(dc_table, *ranges["coarse"], "coarse")
+        check_sweep(fine_table, *ranges["fine"], "fine")
+        check_transient(tran_table, end_time_us() * 1e-6)
         figures, notes = dc_figures(dc_table, fine_table, i_max, i_ped, vdd)
         settling, step_notes = step_figures(dc_table, tran_table, i_max, i_ped, vdd)
     except (BenchDataError, DesignError, ValueError) as err:

@@ -95,30 +95,37 @@ Review of the first-cut folder stage
 ------------------------------------
 
 A reading of the built stage with loop-gain and transient runs found five
-faults. The stage's second cut answers them, and the sizer prices the ones
-that set its figures.
+faults. The stage's second cut (the tracking structure of the stage
+description) answers them, and the sizer prices the ones that set its
+figures.
 
 ==== ============================================ ======== ============================================ =============================================
 ID   Finding                                      Severity Fix                                          Covered by
 ==== ============================================ ======== ============================================ =============================================
-S1   The rectifier clamp loop has almost no       critical Compensate the loop and give A a class-AB or open with chafold:stage_loops, whose bench
-     phase margin over the excess half of the              split drive                                  has phase-margin rows at every corner and
-     range (-0.1 degrees at tt, I_in = 30 uA)                                                           input level
-S2   stage_fold cannot see S1: no step ends at    major    Steps to mid-excess, A and E in the settling open with the stage's second cut
-     mid-excess, the settling figure reads only            figure, a full next-stage load, and the
-     the residue and BIT, the extraction holds             wells' junction capacitance where
-     no well capacitance and the load is one               extraction omits it
-     input gate
-S3   The bit slews through the clamp's dead zone  major    Class-AB drive of A or split level-shifted   the sizer's slew term of node A (1.7 V on
-     at node A on 5 uA (102 ns)                            drives that shrink its swing to about 0.15 V 5 uA, 0.15 V in the fixed-clamp
-                                                                                                        structure); stage:spec:settling_fold stays
-                                                                                                        open
-S4   Settling is set by heavily loaded matched    major    Every lever the sizer can price: overdrive   the sizer's settling model with plain and
-     gates at pedestal current (E 2.05 pF on 34            at the matching area, smaller devices where  buffered nodes, compared with stage_fold at
-     uS, IIN 1.9 pF on 58 uS)                              a ratio weighs little, the pedestal and      two pedestals and with the buffered_mirror
-                                                           buffered gate drive                          testbench (tests/test_prediction.py)
-S5   The rectifier runs out of headroom when hot  major    R's trip level tracks E                      the sizer's headroom rows rectifier_pass and
-     (A at 0.09 V at ff 85 C 3.0 V)                                                                     clamp_drive at tt, ss, ff and the 3.0 V
-                                                                                                        crossings; the stage rows come with its
-                                                                                                        second cut
+S1   The rectifier clamp loop has almost no       critical The clamp amplifier MNCS with its load at    stage_loops rows phase_margin and gain_margin
+     phase margin over the excess half of the              P_e, the split drive of MP5R and MNCL, the   at tt, ss and ff on the extracted layout at
+     range (-0.1 degrees at tt, I_in = 30 uA)              MOS capacitor MNCA on A; MPCW scaled with    I_in = 0, the fold, mid-excess and full
+                                                           the Wilson and the regulator loads at 5/20   scale, with a ringing transient at the worst
+                                                           um                                           point (58.1 degrees, 16.4 dB least)
+S2   stage_fold cannot see S1: no step ends at    major    Steps to a quarter and three quarters of the stage_fold step list, bands of A and E,
+     mid-excess, the settling figure reads only            excess, A and E in the settling figure, the  load_lines and bias_lines
+     the residue and BIT, the extraction holds             next stage's input and x2 copy as the load,  (tests/test_stage_post.py); the wells
+     no well capacitance and the load is one               the wells' junction capacitance added by     stand-in (tests/test_wells.py) with the
+     input gate                                            chafold.wells                                pending row chafold:wells
+S3   The bit slews through the clamp's dead zone  major    Split drive: MNCL driven through the PMOS    the sizer's slew term of A (0.6 V in the
+     at node A on 5 uA (102 ns)                            follower MPFN, which shrinks the swing of A  tracking structure); stage_fold's
+                                                           across the fold to about 0.46 V         settle_fold_ns and settle_a_ns at every
+                                                                                                        corner; stage:spec:settling_fold stays open
+S4   Settling is set by heavily loaded matched    major    Every lever the sizer can price. At its      the sizer's settling model with plain,
+     gates at pedestal current (E 2.05 pF on 34            least-area point the buffered structure is   buffered and tracking nodes, compared with
+     uS, IIN 1.9 pF on 58 uS)                              slower than plain diodes, so the design      stage_fold at two pedestals
+                                                           files hold diode-driven gates                (tests/test_prediction.py); three settling
+                                                                                                        attempts in the stage description;
+                                                                                                        stage:spec:settling stays open
+S5   The rectifier runs out of headroom when hot  major    R's trip level is VGS(MNCS) - VGS(MNSE)      stage_fold rows rectifier_pass and
+     (A at 0.09 V at ff 85 C 3.0 V)                        above E, two NMOS on one source node         clamp_floor at tt, ss and ff on the extracted
+                                                                                                        layout and at the 3.0 V crossings
+                                                                                                        (verification description);
+                                                                                                        tests/test_stage_hand.py against the hand
+                                                                                                        level
 ==== ============================================ ======== ============================================ =============================================

@@ -150,3 +150,45 @@ without settling at full scale at ss -40 C 3.0 V, and with twice the
 compensation capacitor it rang at ff -40 C 3.3 V as well. The stage has no
 bench for the loop stability of the Wilson and of the rectifier clamp yet,
 which is listed in signoff/pending.
+
+Second cut of the folder stage
+------------------------------
+
+The figures below are of the second-cut stage 1 (fold6_stage_a) on its
+extracted layout, from ``signoff run signoff/stage.toml -j 4`` and from
+``signoff sim`` with a configuration of the crossings of its own
+(build/lead/crossings.toml, the same benches and cell), each crossing on one
+core, three at a time, on this 8-core machine while other runs shared it.
+
+============== ========== ========== ========== ========== ========== =========
+Corner         Transfer   Saturation Settling   Rectifier  Clamp      Phase
+               error      margin     (ns)       pass (mV)  floor (mV) margin
+               (LSB)      (mV)                                        (deg)
+============== ========== ========== ========== ========== ========== =========
+tt             0.0036     2.1        1176       317        393        59.1
+ss 85 C        0.0178     -87.4      1328       356        461        58.1
+ff -40 C       time-out   time-out   time-out   time-out   time-out   time-out
+ss -40 C 3.0 V time-out   time-out   time-out   time-out   time-out   not run
+ss 85 C 3.0 V  0.029      -87.4      1328       354        459        55.2
+ff 85 C 3.0 V  0.078      -127.8     1320       339        448        47.4
+ff -40 C 3.6 V time-out   time-out   time-out   time-out   time-out   run, not
+                                                                      read
+sf             0.0043     18.8       1180       317        445        59.1
+fs             0.0028     -15.4      1173       318        343        59.1
+============== ========== ========== ========== ========== ========== =========
+
+At tt and ss one stage_fold run on the extracted layout took about 10 to 15
+minutes of one core and one stage_loops run about 3 to 5 minutes. At -40 C
+the stage_fold transient ran past signoff's 30-minute limit (ff, ss -40 C
+3.0 V and ff -40 C 3.6 V). The fold_model row of fold6 (40 samples of a
+six-point DC sweep on the extracted stage) took 390 s on one core. With the
+cold corner at 30 minutes or more on one core, the stage configuration alone
+takes about 45 minutes on two cores, and the CI projection on two cores rises
+above the 118 minutes of the table above; the cause of the slow cold
+transient was not found.
+
+The six-stage chain of the second cut (benches/chain_probe.sp) is described
+in the chain probe section below. Its DC sweep does not solve every point
+(listed as chafold:chain_convergence).
+
+.. include:: chain_probe.rst

@@ -4,8 +4,8 @@ import pytest
 from chafold import chain_post, folding
 from chafold.chain_bench import DC_TABLE, LOG, TRAN_TABLE
 from tests.cases import chain_traces as traces
-from tests.test_stage_post import DESIGN
 
+DESIGN = traces.DESIGN
 LSB = traces.LSB
 
 

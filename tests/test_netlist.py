@@ -4,7 +4,7 @@ from chafold.design import load_design
 from chafold.netlist import netlist_text
 from chafold.stage import DEVICES, PORTS
 from chafold.stage_bench import bench_text
-from tests.test_stage_post import DESIGN, ROOT
+from tests.test_stage_post import DESIGN, ROOT, TRACKING
 
 
 def lines():
@@ -32,4 +32,4 @@ def test_sizes_come_from_the_design_file():
 
 def test_committed_bench_matches_its_generator():
     committed = (ROOT / "benches" / "stage_fold.sp").read_text()
-    assert committed == bench_text(load_design(DESIGN))
+    assert committed == bench_text(load_design(TRACKING))

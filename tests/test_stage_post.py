@@ -1,19 +1,24 @@
+import json
 import tomllib
 from pathlib import Path
 
+import numpy as np
 import pytest
 
-from chafold import stage_post
+from chafold import gmid, stage_bench, stage_post
+from chafold.design import DesignError, load_design
+from chafold.sizing import MIRROR_DRAIN_V
 from tests.cases import stage_traces as traces
 
 ROOT = Path(__file__).resolve().parents[1]
 DESIGN = ROOT / "designs" / "fold_stage.json"
+TRACKING = ROOT / "designs" / "sized" / "fold6_stage_a.json"
 LSB = traces.I_MAX / 64
 
 
 def limits():
     config = tomllib.loads((ROOT / "signoff" / "stage.toml").read_text())
-    return {row["figure"].split(".", 1)[1]: row for row in config["spec"]}
+    return {row["figure"].split(".", 1)[1]: row for row in config["spec"] if row["figure"].startswith("stage_fold.")}
 
 
 def figures(folder, capsys):
@@ -210,3 +215,234 @@ def test_bit_that_never_switches_fails(tmp_path, capsys):
     values = figures(tmp_path, capsys)
     assert values["bit_offset_abs_lsb"] == pytest.approx(32)
     assert values["bit_offset_abs_lsb"] > limits()["bit_offset_abs_lsb"]["max"]
+
+
+def band_edge(net, level, side):
+    """Offset of a net that puts it just past (side 1.05) or just inside (0.95) its band at a step's final level."""
+    drive = traces.level_drives()[level]
+    curve = {"a": traces.node_a, "e": traces.node_e}[net]
+    final = curve(drive)
+    reach = [curve(drive + sign * LSB / 4) for sign in (-1, 1)]
+    low = min(final, *reach) - stage_post.BAND_FLOOR_V
+    high = max(final, *reach) + stage_post.BAND_FLOOR_V
+    return side * ((high - final) if side > 0 else (final - low))
+
+
+@pytest.mark.parametrize("net", ["a", "e"])
+@pytest.mark.parametrize("sense", [1, -1])
+@pytest.mark.parametrize("step, level", [(1, "zero"), (12, "quarter")])
+def test_node_just_past_its_band_does_not_settle(tmp_path, capsys, net, sense, step, level):
+    offset = band_edge(net, level, sense) * 1.05
+    traces.write_run(tmp_path, node_offset={(net, step): offset})
+    values = figures(tmp_path, capsys)
+    assert values[f"settle_{net}_ns"] == pytest.approx(stage_bench.STEP_HOLD_US * 1e3)
+    assert values["settle_ns"] == pytest.approx(stage_bench.STEP_HOLD_US * 1e3)
+    assert any("did not settle" in note and net.upper() in note for note in values["_notes"])
+
+
+@pytest.mark.parametrize("net", ["a", "e"])
+@pytest.mark.parametrize("sense", [1, -1])
+@pytest.mark.parametrize("step, level", [(1, "zero"), (12, "quarter")])
+def test_node_just_inside_its_band_settles(tmp_path, capsys, net, sense, step, level):
+    offset = band_edge(net, level, sense) * 0.95
+    traces.write_run(tmp_path, node_offset={(net, step): offset})
+    values = figures(tmp_path, capsys)
+    assert values[f"settle_{net}_ns"] < 1
+    assert values["settle_ns"] < limits()["settle_ns"]["max"]
+
+
+def test_band_follows_the_slope_of_the_node():
+    drive = np.linspace(0, 1, 11)
+    values = 2 * drive
+    low, high = stage_post.node_band(drive, values, 0.45, 0.1, 0.005)
+    assert (low, high) == pytest.approx((0.695, 1.105))
+
+
+@pytest.mark.parametrize("net", ["a", "e"])
+@pytest.mark.parametrize("slow, other", [(1, 13), (13, 1)])
+def test_node_settling_takes_the_slowest_step(tmp_path, capsys, net, slow, other):
+    traces.write_run(tmp_path, node_late={(net, slow): 300.0, (net, other): 100.0})
+    values = figures(tmp_path, capsys)
+    assert values[f"settle_{net}_ns"] == pytest.approx(300, abs=0.6)
+    assert values["settle_ns"] == pytest.approx(300, abs=0.6)
+    step = f"{stage_bench.STEP_LEVELS[slow]} to {stage_bench.STEP_LEVELS[slow + 1]}"
+    assert any(f"slowest step of settle_{net}_ns: {step}" in note for note in values["_notes"])
+
+
+@pytest.mark.parametrize("net", ["a", "e"])
+def test_late_node_beside_the_fold_counts_in_the_fold_figure(tmp_path, capsys, net):
+    traces.write_run(tmp_path, node_late={(net, 8): 250.0})
+    values = figures(tmp_path, capsys)
+    assert values["settle_fold_ns"] == pytest.approx(250, abs=0.6)
+    assert values["settle_ns"] < limits()["settle_ns"]["max"]
+
+
+def test_quarter_steps_count_in_the_full_range_figure():
+    kinds = {(before, after): stage_bench.step_kind(before, after)
+             for before, after in zip(stage_bench.STEP_LEVELS, stage_bench.STEP_LEVELS[1:])}
+    for level in ("quarter", "three_quarters"):
+        assert kinds[("zero", level)] == kinds[("top", level)] == "full"
+    assert kinds[("top", "below")] == kinds[("below", "zero")] == "fold"
+
+
+def r_with_dips(dips, gap=0.4):
+    """R a gap above E, less dips of depth volts at stage inputs given as shares of I_max."""
+
+    def r(drive):
+        values = traces.node_e(drive) + gap
+        for share, depth in dips:
+            values[np.argmin(np.abs(2 * drive - share * traces.I_MAX))] -= depth
+        return values
+
+    return r
+
+
+@pytest.mark.parametrize("deep, shallow", [(0.6, 0.9), (0.9, 0.6)])
+def test_rectifier_pass_takes_the_least_point_above_the_fold(tmp_path, capsys, deep, shallow):
+    traces.write_run(tmp_path, dc_nodes={"r": r_with_dips([(deep, 0.15), (shallow, 0.05), (0.3, 0.3)])})
+    assert figures(tmp_path, capsys)["rectifier_pass_mv"] == pytest.approx(250)
+
+
+@pytest.mark.parametrize("side, least", [(-1, 400), (1, 100)])
+def test_rectifier_pass_starts_at_the_first_point_above_the_fold(tmp_path, capsys, side, least):
+    traces.write_run(tmp_path, dc_nodes={"r": r_with_dips([(0.5 + side / 640, 0.3)])})
+    assert figures(tmp_path, capsys)["rectifier_pass_mv"] == pytest.approx(least)
+
+
+def a_with_dips(dips):
+    def a(drive):
+        values = traces.node_a(drive)
+        for share, level in dips:
+            values[np.argmin(np.abs(2 * drive - share * traces.I_MAX))] = level
+        return values
+
+    return a
+
+
+@pytest.mark.parametrize("low, high", [(0.6, 0.95), (0.95, 0.6)])
+def test_clamp_floor_takes_the_least_a_over_the_excess_half(tmp_path, capsys, low, high):
+    traces.write_run(tmp_path, dc_nodes={"a": a_with_dips([(low, 0.21), (high, 0.33), (0.2, 0.05)])})
+    assert figures(tmp_path, capsys)["clamp_floor_mv"] == pytest.approx(210)
+
+
+@pytest.mark.parametrize("share, least", [(0.5 - 1 / 640, 500), (0.5, 50)])
+def test_clamp_floor_starts_at_half_the_range(tmp_path, capsys, share, least):
+    traces.write_run(tmp_path, dc_nodes={"a": a_with_dips([(share, 0.05)])})
+    assert figures(tmp_path, capsys)["clamp_floor_mv"] == pytest.approx(least, abs=0.5)
+
+
+def test_clean_trace_gives_the_new_rows(tmp_path, capsys):
+    traces.write_run(tmp_path)
+    values = figures(tmp_path, capsys)
+    assert values["clamp_floor_mv"] == pytest.approx(traces.A_EXCESS[0] * 1e3)
+    assert values["rectifier_pass_mv"] == pytest.approx((traces.R_LEVEL - traces.E_LEVELS[1]) * 1e3, rel=1e-6)
+
+
+@pytest.mark.parametrize("table, column", [("stage_dc.txt", "v(xdut.r)"), ("stage_dc.txt", "v(xdut.a)"),
+                                           ("stage_tran.txt", "v(xdut.e)")])
+def test_missing_node_column_is_refused(tmp_path, capsys, table, column):
+    traces.write_run(tmp_path)
+    edit_line(tmp_path / table, 0, lambda line: line.replace(column, "v(xdut.x)"))
+    failed, error = refused(tmp_path, capsys, "--vdd", "3.3")
+    assert failed and "lacks the columns" in error
+
+
+@pytest.mark.parametrize("option", [{"points": 640}, {"points": 300}, {"fine_points": 399}])
+def test_sweep_stopped_by_a_failing_point_is_refused(tmp_path, capsys, option):
+    traces.write_run(tmp_path, **option)
+    failed, error = refused(tmp_path, capsys, "--vdd", "3.3")
+    assert failed and "failed to converge" in error
+
+
+def test_sweep_with_a_missing_point_is_refused(tmp_path, capsys):
+    traces.write_run(tmp_path)
+    path = tmp_path / "stage_dc.txt"
+    lines = path.read_text().splitlines()
+    path.write_text("\n".join(lines[:100] + lines[102:]) + "\n")
+    failed, error = refused(tmp_path, capsys, "--vdd", "3.3")
+    assert failed and "not in steps" in error
+
+
+def test_short_transient_is_refused(tmp_path, capsys):
+    traces.write_run(tmp_path, tran_end=(stage_bench.end_time_us() - 0.01) * 1e-6)
+    failed, error = refused(tmp_path, capsys, "--vdd", "3.3")
+    assert failed and "transient stops" in error
+
+
+def test_garbled_transient_node_is_refused(tmp_path, capsys):
+    traces.write_run(tmp_path)
+    edit_line(tmp_path / "stage_tran.txt", 40, lambda line: line + " 1.0")
+    failed, error = refused(tmp_path, capsys, "--vdd", "3.3")
+    assert failed and "fields" in error
+
+
+@pytest.fixture(scope="module")
+def tracking():
+    return load_design(TRACKING)
+
+
+@pytest.fixture(scope="module")
+def tracking_deck(tracking):
+    return stage_bench.bench_text(tracking).splitlines()
+
+
+def element(deck, name):
+    return next(line.split() for line in deck if line.split() and line.split()[0] == name)
+
+
+def test_deck_instantiates_the_named_cell(tracking, tracking_deck):
+    assert element(tracking_deck, "xdut")[-1] == "fold6_stage_a"
+
+
+def test_swept_source_has_no_waveform_and_the_step_starts_at_zero(tracking_deck):
+    assert element(tracking_deck, "iin") == ["iin", "vddb", "iinm", "dc", "{i_ped}"]
+    step = " ".join(element(tracking_deck, "istep"))
+    assert step.startswith("istep vddb iinm dc 0 pwl(0 0 ")
+    sweeps = [line for line in tracking_deck if line.startswith("dc ")]
+    assert sweeps and all(line.split()[1] == "iin" for line in sweeps)
+
+
+def test_transient_fallback_is_off_before_the_first_sweep(tracking_deck):
+    first_sweep = next(k for k, line in enumerate(tracking_deck) if line.startswith("dc "))
+    assert "optran 1 1 1 0 10u 0" in tracking_deck[:first_sweep]
+
+
+def test_replicas_cover_every_device_that_must_stay_saturated(tracking, tracking_deck):
+    replicas = {line.split()[0][3:].upper() for line in tracking_deck if line.startswith("xr_")}
+    switching = {"MP5R", "MNCL", "MNCS", "MPCS", "MNI", "MPIB", "MNV1", "MPV1", "MNV2", "MPV2", "MNCA", "MPCW",
+                 "MNSEB"}
+    names = {device.name for device in tracking["circuit"].DEVICES}
+    assert replicas == names - switching
+    assert {"MPFN", "MPFNB", "MNSE", "MNSF", "MNSFB"} <= replicas
+
+
+def test_vcn_diode_gives_the_mirror_drain_level(tracking):
+    vcn, vcp_below_vdd = stage_bench.bus_levels(tracking)
+    cascode = tracking["devices"]["MNC2"]
+    current = (tracking["i_max_ua"] / 4 + tracking["i_ped_ua"]) * 1e-6
+    vgs = float(gmid.point("nmos", "tt", 27, cascode["l_um"], current / cascode["w_um"], 0.5).vgs)
+    assert vcn - vgs == pytest.approx(MIRROR_DRAIN_V)
+    width = float(element(stage_bench.bias_lines(tracking), "xcn")[6][2:-1])
+    length = tracking["devices"]["MN2"]["l_um"]
+    density = float(gmid.current_density("nmos", "tt", 27, length, vcn))
+    assert width * density == pytest.approx(tracking["i_max_ua"] / 2 * 1e-6, rel=1e-3)
+    assert 0.5 < vcp_below_vdd < 3.3 - 0.5
+
+
+def test_load_is_the_next_stage_input(tmp_path, tracking):
+    following = json.loads(TRACKING.read_text())
+    following["devices"]["MN2"]["w_um"] = following["devices"]["MN12A"]["w_um"] = 77.0
+    path = tmp_path / "next.json"
+    path.write_text(json.dumps(following))
+    design = dict(tracking, next_design=str(path))
+    lines = {line.split()[0]: line for line in stage_bench.load_lines(design)}
+    assert set(lines) == {"xld", "xldc", "xlda", "xldb", "xldca", "xldcb", "vlw"}
+    assert "w=77u" in lines["xld"] and "w=77u" in lines["xlda"]
+    assert lines["vlw"].split()[1:3] == ["lw", "0"]
+    same = {line.split()[0]: line for line in stage_bench.load_lines(tracking)}
+    assert f"w={tracking['devices']['MN2']['w_um']:g}u" in same["xld"]
+
+
+def test_missing_next_design_is_refused(tracking):
+    with pytest.raises(DesignError):
+        stage_bench.load_lines(dict(tracking, next_design=str(ROOT / "tests" / "cases" / "stage_fold" / "none.json")))

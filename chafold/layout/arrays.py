@@ -1,14 +1,8 @@
-"""Common-centroid mirror arrays with end dummies and dummy rows."""
+"""Common-centroid mirror arrays with end dummies and dummy rows, folded into rows."""
 
 from collections import Counter
 
-from chafold.layout.blocks import UNIT_GAP, LayoutError, Unit, build_block
-from chafold.layout.devices import footprint
-
-
-# Dummy rows keep the unit's length and pitch but take narrower fingers,
-# because their width adds to the stage height twice for every array.
-DUMMY_ROW_FINGER = 2.0
+from chafold.layout.blocks import LayoutError, Unit, block_width, build_block
 
 
 def choose_pattern(patterns, letters, sizes):
@@ -22,17 +16,10 @@ def choose_pattern(patterns, letters, sizes):
     raise LayoutError(f"no pattern of {', '.join(patterns)} splits {', '.join(letters.values())} into whole fingers")
 
 
-def _dummy(unit, name):
-    return Unit(name, unit.kind, unit.width / unit.fingers, unit.length, 1)
-
-
-def _dummy_row(pcells, reference, span, name):
-    finger = min(reference.width / reference.fingers, DUMMY_ROW_FINGER)
-    one = footprint(pcells, reference.kind, finger, reference.length, 1)
-    two = footprint(pcells, reference.kind, 2 * finger, reference.length, 2)
-    pitch = two.width - one.width
-    fingers = max(1, int((span - one.width) / pitch) + 1)
-    return [Unit(name, reference.kind, fingers * finger, reference.length, fingers)]
+def dummy(unit, name, fingers=None):
+    """A dummy with the finger width and length of unit."""
+    count = unit.fingers if fingers is None else fingers
+    return Unit(name, unit.kind, unit.width / unit.fingers * count, unit.length, count)
 
 
 def mirror_units(devices, sizes, letters, pattern):
@@ -49,15 +36,47 @@ def mirror_units(devices, sizes, letters, pattern):
     return units
 
 
-def mirror_array(pcells, tech, name, devices, sizes, letters, patterns, rail):
-    """A ringed block: dummy row, array row between two end dummies, dummy row."""
-    pattern = choose_pattern(patterns, letters, sizes)
-    units = mirror_units(devices, sizes, letters, pattern)
-    row = [_dummy(units[0], f"{name}_dummy_left"), *units, _dummy(units[-1], f"{name}_dummy_right")]
-    span = sum(footprint(pcells, u.kind, u.width, u.length, u.fingers).width for u in row) + UNIT_GAP * (len(row) - 1)
-    rows = [
-        _dummy_row(pcells, units[0], span, f"{name}_dummy_below"),
-        row,
-        _dummy_row(pcells, units[0], span, f"{name}_dummy_above"),
-    ]
-    return build_block(pcells, tech, name, rows, rail)
+def fold(units, count):
+    """The units split over count rows, each row in the same order.
+
+    A unit whose fingers do not divide by count gives its extra fingers to the
+    first rows, so the rows differ by one finger at most.
+    """
+    rows = []
+    for row in range(count):
+        parts = []
+        for unit in units:
+            fingers = unit.fingers // count + (1 if row < unit.fingers % count else 0)
+            parts.append(Unit(f"{unit.name}_r{row + 1}" if count > 1 else unit.name, unit.kind,
+                              unit.width / unit.fingers * fingers, unit.length, fingers, unit.nets))
+        rows.append(parts)
+    return rows
+
+
+def array_rows(name, units):
+    """Dummy row, array row between two end dummies, dummy row.
+
+    Each dummy row repeats the array row unit by unit, so that every device
+    is flanked by dummies of its own finger width and length.
+    """
+    row = [dummy(units[0], f"{name}_dummy_left", 1), *units, dummy(units[-1], f"{name}_dummy_right", 1)]
+    below = [dummy(unit, f"{name}_dummy_below_{index}") for index, unit in enumerate(row)]
+    above = [dummy(unit, f"{name}_dummy_above_{index}") for index, unit in enumerate(row)]
+    return [below, row, above]
+
+
+def row_count(pcells, tech, units, limit):
+    """The fewest rows whose widest block is no wider than limit, or the most rows the fingers allow."""
+    most = min(unit.fingers for unit in units)
+    for count in range(1, most + 1):
+        if block_width(pcells, tech, array_rows("probe", fold(units, count)[0])) <= limit:
+            return count
+    return most
+
+
+def mirror_array(pcells, tech, name, devices, sizes, letters, patterns, rail, limit):
+    """Ringed blocks of one mirror group, one for each row of the folded array."""
+    units = mirror_units(devices, sizes, letters, choose_pattern(patterns, letters, sizes))
+    rows = fold(units, row_count(pcells, tech, units, limit))
+    return [build_block(pcells, tech, f"{name}_{index + 1}", array_rows(f"{name}_{index + 1}", row), rail)
+            for index, row in enumerate(rows)]

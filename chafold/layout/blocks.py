@@ -30,28 +30,38 @@ class Unit:
 
 @dataclass
 class Block:
+    name: str
     cell: db.Cell
     outer: db.DBox
     terminals: list
+    well: str = None
 
     def shifted(self, dx, dy):
         return [Terminal(t.net, t.x + dx, t.y + dy) for t in self.terminals]
+
+
+def row_span(pcells, row):
+    shapes = [footprint(pcells, u.kind, u.width, u.length, u.fingers) for u in row]
+    return sum(shape.width for shape in shapes) + UNIT_GAP * (len(row) - 1)
+
+
+def block_width(pcells, tech, rows):
+    """Outer width of the ringed block that build_block draws around rows."""
+    return max(row_span(pcells, row) for row in rows) + 2 * (RING_MARGIN + tech.tap_width)
 
 
 def build_block(pcells, tech, name, rows, rail):
     """Stack rows bottom to top, centre them, and ring them.
 
     rail is the net of the ring, which ties every dummy in the rows. Every row
-    holds devices of one kind; the first row sets the ring's tap.
+    holds devices of one kind; the first row sets the ring's tap. A dummy sits
+    at either end of a row, or the whole row is dummies.
     """
     layout = pcells.layout
     canvas = Canvas(layout, layout.create_cell(name), tech)
     kind = rows[0][0].kind
 
-    widths = []
-    for row in rows:
-        shapes = [footprint(pcells, u.kind, u.width, u.length, u.fingers) for u in row]
-        widths.append(sum(shape.width for shape in shapes) + UNIT_GAP * (len(row) - 1))
+    widths = [row_span(pcells, row) for row in rows]
     span = max(widths)
 
     placed_rows, y = [], 0.0
@@ -82,6 +92,9 @@ def build_block(pcells, tech, name, rows, rail):
     reach = inner.left - tech.tap_width / 2, inner.right + tech.tap_width / 2
     terminals = [ring.tie]
     for placed in placed_rows:
+        if all(unit.nets is None for unit, _ in placed):
+            canvas.hbar("metal1", reach[0], reach[1], placed[0][1].bar[2], BAR_WIDTH)
+            continue
         for index, (unit, device) in enumerate(placed):
             if unit.nets is not None:
                 terminals += device.terminals
@@ -95,4 +108,4 @@ def build_block(pcells, tech, name, rows, rail):
             if last:
                 canvas.hbar("metal1", left, reach[1], bar_y, BAR_WIDTH)
 
-    return Block(canvas.cell, ring.outer, terminals)
+    return Block(name, canvas.cell, ring.outer, terminals, rail if kind == "pmos" else None)

@@ -49,6 +49,13 @@ class Placed:
 
 def footprint(pcells, kind, width, length, fingers):
     """The PCell variant with its active size, strip centres and gate spans."""
+    key = (kind, round(width, 3), round(length, 3), fingers)
+    if key not in pcells.footprints:
+        pcells.footprints[key] = _measure(pcells, kind, width, length, fingers)
+    return pcells.footprints[key]
+
+
+def _measure(pcells, kind, width, length, fingers):
     cell = pcells.mos(kind, width, length, fingers)
     layout, layers = pcells.layout, get_tech(pcells.kit).layers
     activ = cell.dbbox_per_layer(layout.layer(*layers["activ"]))

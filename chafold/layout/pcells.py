@@ -23,16 +23,26 @@ def _um(value):
     return f"{round(value, 3):g}u"
 
 
-class PCells:
-    """The kit's device PCells in one layout, one variant for each set of parameters."""
+def _tag(value):
+    return f"{round(value, 3):g}".replace(".", "p")
 
-    def __init__(self, kit):
+
+class PCells:
+    """The kit's device PCells in one layout, one static cell for each set of parameters.
+
+    Each variant is copied into a static cell named after prefix and its
+    parameters, so that the cells of several stages can share one GDS file.
+    """
+
+    def __init__(self, kit, prefix):
         _load_library(kit)
         self.kit = kit
+        self.prefix = prefix
         self.layout = db.Layout()
         self.layout.dbu = 0.001
         self.layout.technology_name = kit.technology
         self._variants = {}
+        self.footprints = {}
 
     def mos(self, kind, width, length, fingers):
         name = {"nmos": self.kit.nmos_pcell, "pmos": self.kit.pmos_pcell}[kind]
@@ -41,5 +51,8 @@ class PCells:
             cell = self.layout.create_cell(name, self.kit.pcell_library, {"w": _um(width), "l": _um(length), "ng": fingers})
             if cell is None:
                 raise KitError(f"the kit library {self.kit.pcell_library} has no PCell {name}")
-            self._variants[key] = cell
+            static = self.layout.cell(self.layout.convert_cell_to_static(cell.cell_index()))
+            self.layout.delete_cell(cell.cell_index())
+            static.name = f"{self.prefix}_{kind}_w{_tag(width)}_l{_tag(length)}_ng{fingers}"
+            self._variants[key] = static
         return self._variants[key]

@@ -1,7 +1,10 @@
 """Synthetic chain_probe tables in the format that the deck writes with wrdata, and its log."""
 
+from pathlib import Path
+
 import numpy as np
 
+from chafold import chain_bench
 from chafold.chain_bench import (
     CLOCK,
     CODES,
@@ -21,10 +24,12 @@ from chafold.chain_bench import (
     step_times_us,
     sweep_ua,
 )
+from chafold.design import load_design
 
+DESIGN = Path(__file__).resolve().parents[2] / chain_bench.DESIGN
 VDD = 3.3
-I_MAX = 40e-6
-I_PED = 10e-6
+I_MAX = load_design(DESIGN)["i_max_ua"] * 1e-6
+I_PED = load_design(DESIGN)["i_ped_ua"] * 1e-6
 LSB = I_MAX / 2 / CODES
 SAMPLE = 0.5e-9
 HOLD_NS = STEP_HOLD_US * 1e3
