@@ -13,8 +13,9 @@ What runs in CI
 Run                                 Contents
 =================================== ===============================================
 ``make``                            the sizer for 4 to 7 bits (``python -m chafold
-                                    size``), then the netlist and layout of
-                                    fold_stage
+                                    size``), then the netlists and layouts of
+                                    the 6-bit chain's stage classes
+                                    fold6_stage_a, _b and _c
 ``pytest tests``                    design file, netlister, layout, stage_fold post
                                     script on synthetic traces (tests/cases), and
                                     stage_fold runs at tt against the hand
@@ -22,10 +23,11 @@ Run                                 Contents
                                     data, the folding law, the error budget, the
                                     settling model, the sizer against the grid and
                                     the model against the first cut's simulations
-``signoff run signoff/stage.toml``  lock, drc, lvs and pex of fold_stage, and the
-                                    stage_fold testbench at tt, ss and ff on the
-                                    extracted layout
-``signoff run signoff/fold6.toml``  lock, drc, lvs and pex of fold_stage, and the
+``signoff run signoff/stage.toml``  lock, drc, lvs and pex of fold6_stage_a, and the
+                                    stage_fold and stage_loops testbenches at tt,
+                                    ss and ff on the extracted layout
+``signoff run signoff/fold6.toml``  lock, drc, lvs and pex of fold6_stage_a, the
+                                    fold_model row over 40 seeds, and the other
                                     fold6 rows, which stay open until their
                                     benches exist
 =================================== ===============================================
