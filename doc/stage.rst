@@ -375,29 +375,35 @@ Measured figures
 
 The figures below come from ``signoff run signoff/stage.toml`` on the
 extracted layout (capacitance only, with the well stand-in) at the three
-locked corners. At ff (-40 C) the stage_fold transient and, behind it,
-stage_loops did not finish within signoff's 30-minute limit of a bench run,
-so that corner has no figures; the cold corners run several times longer than
-tt and ss (the crossings at -40 C took over 30 minutes as well), and the
-configuration now allows both benches 60 minutes. The cause of the slow cold
-transient was not found.
+locked corners, in a run of 23 December 2026 with ngspice's default solver
+settings and a 60-minute limit for each bench run. At ff (-40 C) stage_fold
+took between 34 and 47 minutes and stage_loops 47 minutes on one core each,
+five to seven times the tt and ss runs; the cause and the solver setting that the
+configuration now carries are in the verification description, section
+"Solver at the cold corner", which also compares the ff figures of both
+settings.
 
 ================= =============== ========== ========== ========== ======
 Row               Limit           tt         ss         ff         Status
 ================= =============== ========== ========== ========== ======
-transfer_error    at most 0.1 LSB 0.0036     0.0178     time-out   open
-fold_error        at most 0.05 LSB 0.0029     0.0066     time-out   open
-bit_offset        at most 0.05 LSB 0.0046     0.0041     time-out   open
-saturation        at least 50 mV  2.1        -87.4      time-out   open
-opamp_headroom    at least 200 mV 1223       1179       time-out   open
-supply            at most 300 uA  197.4      197.4      time-out   open
-settling          at most 16 ns   1176       1328       time-out   open
-settling_fold     at most 16 ns   1242       1344       time-out   open
-rectifier_pass    at least 200 mV 317        356        time-out   open
-clamp_floor       at least 300 mV 393        461        time-out   open
-phase_margin      at least 45 deg 59.1       58.1       time-out   open
-gain_margin       at least 10 dB  16.4       16.6       time-out   open
+transfer_error    at most 0.1 LSB 0.0036     0.0178     0.0048     met
+fold_error        at most 0.05 LSB 0.0029     0.0066     0.0038     met
+bit_offset        at most 0.05 LSB 0.0046     0.0041     0.0037     met
+saturation        at least 50 mV  2.1        -87.4      42.3       open
+opamp_headroom    at least 200 mV 1223       1179       1256       met
+supply            at most 300 uA  197.4      197.4      197.4      met
+settling          at most 16 ns   1176       1328       1071       open
+settling_fold     at most 16 ns   1242       1344       1152       open
+rectifier_pass    at least 200 mV 317        356        282        met
+clamp_floor       at least 300 mV 393        461        332        met
+phase_margin      at least 45 deg 59.1       58.1       59.1       met
+gain_margin       at least 10 dB  16.4       16.6       16.1       met
 ================= =============== ========== ========== ========== ======
+
+The smallest saturation margin is in MNCR at tt and ss and in the follower's
+bias sink MNSFB at ff. The least gain margin is that of the Wilson loop at
+full scale at every corner, and so is the least phase margin at tt and ff; at
+ss the clamp at the fold has the least phase margin.
 
 The reasons for the limits are written beside each row in the stage's
 sign-off configuration.

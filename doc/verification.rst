@@ -84,11 +84,14 @@ Run                             CPU time       Status
 =============================== ============== ==============
 Python tests and the virtual    4 min          measured
 environment
-Sizer in ``make``, 4 to 7 bits  7 min          measured
-stage (drc, lvs, pex,           1.5 min        measured
-stage_fold at three corners)
-stage, fold_model (40 seeds at  1.6 min        estimate, with
-tt, DC sweep only)                             a DC-only deck
+Sizer in ``make``, 4 to 7 bits  14 min         measured (make,
+                                               23 Dec 2026)
+stage (drc, lvs, pex,           50 min         measured, CPU
+stage_fold and stage_loops at                  time of the run
+three corners)                                 in "Solver at
+                                               the cold corner"
+fold6, fold_model (40 seeds at  6.5 min        measured
+tt, DC sweep only)
 fold6 lin_dc, three corners     0.9 min        estimate
 fold6 lin_mc, 40 seeds, three   35 min         estimate
 corners
@@ -102,13 +105,16 @@ fold4 and fold5 lin_ramp        15 min         estimate
 Four electrical faults with     8 min          estimate
 rebuild, extraction and lin_dc
 Two layout faults               0.5 min        estimate
-Sum                             235 min
-On two cores                    118 min        over the 45 min target
+Sum                             295 min
+On two cores                    148 min        over the 45 min target
 =============================== ============== ==============
 
-The projection is two and a half times the 45 minutes that the architecture
-allows, and well over the 60 minute CI budget, so the plan does not fit as it
-stands. Most of it is the fold7 stretch chain and the two Monte Carlo sweeps.
+The rows of the converter benches still use the first cut's unit cost of 41
+devices a stage; the extracted second-cut stage 1 has 741 devices (375 without
+its dummies), and the chain probe's cost a point (below) is the better guide,
+so those estimates are low. The projection is over three times the 45
+minutes that the architecture allows, and well over the 60 minute CI budget,
+so the plan does not fit as it stands. Most of it is the fold7 stretch chain and the two Monte Carlo sweeps.
 The levers that keep every corner and sample of the locked rows are a lin_mc
 deck that sweeps only windows around the transitions that its DNL figure reads,
 and a chain that meets the settling row, which shortens every ramp because the
@@ -157,10 +163,15 @@ Second cut of the folder stage
 ------------------------------
 
 The figures below are of the second-cut stage 1 (fold6_stage_a) on its
-extracted layout, from ``signoff run signoff/stage.toml -j 4`` and from
-``signoff sim`` with a configuration of the crossings of its own
-(build/lead/crossings.toml, the same benches and cell), each crossing on one
-core, three at a time, on this 8-core machine while other runs shared it.
+extracted layout. The tt, ss and ff rows come from ``signoff run
+signoff/stage.toml`` (23 December 2026, default solver settings). The
+crossings come from ``signoff sim`` with a configuration of the crossings of
+its own (build/lead/crossings.toml for the four warm crossings, and
+build/lead/x_ss_cold_3v0.toml and x_ff_cold_3v6.toml for the cold ones, the
+same benches and cell), each crossing on one core, on this 8-core machine
+while other runs shared it. The cold crossings' stage_fold ran with ngspice's
+KLU solver and their stage_loops with the pivot setting of the next section;
+the warm crossings ran with the default settings.
 
 ============== ========== ========== ========== ========== ========== =========
 Corner         Transfer   Saturation Settling   Rectifier  Clamp      Phase
@@ -169,25 +180,51 @@ Corner         Transfer   Saturation Settling   Rectifier  Clamp      Phase
 ============== ========== ========== ========== ========== ========== =========
 tt             0.0036     2.1        1176       317        393        59.1
 ss 85 C        0.0178     -87.4      1328       356        461        58.1
-ff -40 C       time-out   time-out   time-out   time-out   time-out   time-out
-ss -40 C 3.0 V time-out   time-out   time-out   time-out   time-out   not run
+ff -40 C       0.0048     42.3       1071       282        332        59.1
+ss -40 C 3.0 V 0.0101     42.1       1059       293        336        59.2
 ss 85 C 3.0 V  0.029      -87.4      1328       354        459        55.2
 ff 85 C 3.0 V  0.078      -127.8     1320       339        448        47.4
-ff -40 C 3.6 V time-out   time-out   time-out   time-out   time-out   run, not
-                                                                      read
+ff -40 C 3.6 V 0.0065     44.4       1068       284        334        59.1
 sf             0.0043     18.8       1180       317        445        59.1
 fs             0.0028     -15.4      1173       318        343        59.1
 ============== ========== ========== ========== ========== ========== =========
 
-At tt and ss one stage_fold run on the extracted layout took about 10 to 15
-minutes of one core and one stage_loops run about 3 to 5 minutes. At -40 C
-the stage_fold transient ran past signoff's 30-minute limit (ff, ss -40 C
-3.0 V and ff -40 C 3.6 V). The fold_model row of fold6 (40 samples of a
-six-point DC sweep on the extracted stage) took 390 s on one core. With the
-cold corner at 30 minutes or more on one core, the stage configuration alone
-takes about 45 minutes on two cores, and the CI projection on two cores rises
-above the 118 minutes of the table above; the cause of the slow cold
-transient was not found.
+The smallest saturation margin lies in MNCR at the warm corners, in MNSFB at
+ff -40 C and ss -40 C 3.0 V, and in MNC6 at ff -40 C 3.6 V. At the two cold
+crossings the fold error is 0.0004 and 0.0053 LSB, the bit offset 0.0021 and
+0.0022 LSB, the amplifier headroom 1442 and 1256 mV, the supply 197.4 and
+197.5 uA and the gain margin 16.4 and 16.1 dB, all within their rows.
+
+Solver at the cold corner
+~~~~~~~~~~~~~~~~~~~~~~~~~
+
+With ngspice's default settings the stage_fold run on the extracted layout
+at ff (-40 C) ended between 34 and 47 minutes after its start (it was still
+running at the last look at 34 minutes) and the stage_loops run took 47
+minutes, against about 7 minutes each at tt and ss (the signoff run above, one core a run,
+six runs on eight cores). A transient of the first 4.1 us of the stage_fold
+deck, with ``rusage all``, showed the cause: the same 5,811 equations and
+4,128 time points at both corners, but 51,310 fill-in entries of the sparse
+matrix at ff against 1,274 at tt, so that factoring took 217 s of the 276 s
+at ff and 3.9 s of the 48 s at tt. Removing the 366 dummy devices, whose four
+terminals share one net, left the fill-in at ff unchanged (51,311). Sparse 1.3,
+ngspice's solver, refuses as a pivot any entry under the absolute threshold
+PIVTOL (1e-13 by default); at -40 C entries of the extracted stage fall under
+it and the solver reorders the matrix into a dense one. With PIVTOL at
+1e-20 the same 4.1 us ran in 44 s with 2,718 fill-ins. The relative pivot test
+(PIVREL, 1e-3) and all convergence tolerances stay at their defaults, so a
+point is accepted by the same tests as before.
+
+The stage configuration now sets ``pivtol=1e-20`` for all its runs. Its
+signoff run gave, against the run with the default settings, the same 15
+stage_fold and 93 stage_loops figures at each of tt, ss and ff within a
+relative difference of 1.3e-5 (the largest, the clamp's ringing at ff: 0.380193
+against 0.380188 %), and took 9 to 10.5 minutes a bench run with ten
+ngspice runs on the eight cores (50 minutes of CPU time for the six runs).
+KLU, ngspice's other solver, also solved the ff stage_fold deck in 6 minutes
+with the same 15 figures, but it failed the operating point of the
+input-diode loop of stage_loops at every point at ff and at half the points at
+tt, which the default solver solves, so it was not taken.
 
 The six-stage chain of the second cut (benches/chain_probe.sp) is described
 in the chain probe section below. Its DC sweep does not solve every point
