@@ -35,6 +35,20 @@ extracted    tt 27 C         1024, to     25 (2)         1     1         2458 s 
 extracted    ff -40 C        none         none           none  none      510 s   none
 ============ =============== ============ ============== ===== ========= ======= =========
 
+Two more runs on the extracted netlist used the pivot floor of the stage
+configuration (``.option pivtol=1e-20`` added to a copy of the deck, see the
+verification description, section "Solver at the cold corner"), with the
+committed deck's sources and the design file of this checkout, each on one
+core while about ten ngspice runs shared the eight cores. They were stopped
+after 54 minutes: at tt the sweep had solved 1952 points, up to 57.0 LSB
+(1.7 s a point, 27 gmin or source stepping starts), and at ff 1567 points, up
+to 45.0 LSB (2.1 s a point, 13 starts), where the runs with the default
+settings had stopped at 28 LSB and found no first point. KLU, ngspice's
+other solver, was tried on the schematic at tt and on the extracted netlist
+at ff; both runs printed singular-matrix warnings and were stopped after
+about ten minutes, at 2173 and 59 points, and their points were not compared
+with those of the default solver.
+
 On the schematic at ff the sweep passed over every point from 58.0 LSB until
 its 65 starts were used up at 59.5 LSB, so 273 points were never reached and
 the post script refuses the run. The extracted tt run was stopped by hand

@@ -106,7 +106,7 @@ S1   The rectifier clamp loop has almost no       critical The clamp amplifier M
      phase margin over the excess half of the              P_e, the split drive of MP5R and MNCL, the   at tt, ss and ff on the extracted layout at
      range (-0.1 degrees at tt, I_in = 30 uA)              MOS capacitor MNCA on A; MPCW scaled with    I_in = 0, the fold, mid-excess and full
                                                            the Wilson and the regulator loads at 5/20   scale, with a ringing transient at the worst
-                                                           um                                           point (58.1 degrees, 16.4 dB least)
+                                                           um                                           point (58.1 degrees, 16.1 dB least)
 S2   stage_fold cannot see S1: no step ends at    major    Steps to a quarter and three quarters of the stage_fold step list, bands of A and E,
      mid-excess, the settling figure reads only            excess, A and E in the settling figure, the  load_lines and bias_lines
      the residue and BIT, the extraction holds             next stage's input and x2 copy as the load,  (tests/test_stage_post.py); the wells
@@ -114,7 +114,7 @@ S2   stage_fold cannot see S1: no step ends at    major    Steps to a quarter an
      input gate                                            chafold.wells                                pending row chafold:wells
 S3   The bit slews through the clamp's dead zone  major    Split drive: MNCL driven through the PMOS    the sizer's slew term of A (0.6 V in the
      at node A on 5 uA (102 ns)                            follower MPFN, which shrinks the swing of A  tracking structure); stage_fold's
-                                                           across the fold to about 0.46 V         settle_fold_ns and settle_a_ns at every
+                                                           across the fold to about 0.46 V              settle_fold_ns and settle_a_ns at every
                                                                                                         corner; stage:spec:settling_fold stays open
 S4   Settling is set by heavily loaded matched    major    Every lever the sizer can price. At its      the sizer's settling model with plain,
      gates at pedestal current (E 2.05 pF on 34            least-area point the buffered structure is   buffered and tracking nodes, compared with

@@ -110,7 +110,7 @@ Settling
 Every signal node is a pole with the gate and junction capacitance of the
 tables at its devices' operating point and the wiring capacitance of the
 extracted first-cut stage. A diode node settles by the large-signal integral
-of C / (gm(I) |I_final - I|) from the start current to its tolerance, with
+of ``C / (gm(I) |I_final - I|)`` from the start current to its tolerance, with
 gm(I) on the EKV interpolation fitted to the tables. WIN and VGP are held by
 the Wilson loop at 0.64 and 2.8 times the gm of one bottom device, the ratios
 measured on the extracted stage. A buffered node (the structure with buffers)

@@ -169,7 +169,7 @@ ID   Change                                 Hand calculation               Measu
 ==== ====================================== ============================== =============================
 S1   MPCW scaled with the Wilson, MPA6 and  Wilson loop of the first cut   least phase margin 58.1
      MPA78 at 5/20 um (about 0.5 uA) so     at its share of 0.27: 57       degrees and gain margin
-     that Y6 is the dominant pole of the    degrees                        16.4 dB over every loop,
+     that Y6 is the dominant pole of the    degrees                        16.1 dB over every loop,
      regulators, MNCA on A                                                 point and locked corner
                                                                            (extracted)
 S2   stage_fold steps to a quarter and      n/a                            the slowest step is top to
@@ -178,9 +178,9 @@ S2   stage_fold steps to a quarter and      n/a                            the s
      stage's input and x2 copy
 S3   split drive of MP5R and MNCL           swing of A about 0.5 V         0.46 V across the fold
 S4   matched gates driven by their diodes   time constant of E at P_e,     settling of E 1116 ns
-     (the sizer's buffered structure is     C_E / gm6 = 328 ns         (extracted, tt)
+     (the sizer's buffered structure is     C_E / gm6 = 328 ns             (extracted, tt)
      slower at its least area, see below)
-S5   R a fixed level above E                R - E = 0.29 V            0.32 V at full excess
+S5   R a fixed level above E                R - E = 0.29 V                 0.32 V at full excess
                                             at full excess                 (rectifier_pass, least above
                                                                            the fold)
 S5   A above ground at full scale           R - VSG(MP5R at I_max/2) =     0.47 V
@@ -286,15 +286,15 @@ Branch currents in uA at the two ends of the range and at the fold (I_max =
 ================================= ========== ============== ==========
 Branch                            I_in = 0   I_in = I_max/2 I_in = I_max
 ================================= ========== ============== ==========
-Input diode MN2                   5.9    17.8        29.8
-x2 input mirror, each Wilson      11.8     35.7         59.5
+Input diode MN2                   5.9        17.8           29.8
+x2 input mirror, each Wilson      11.8       35.7           59.5
 branch
-I_max/2 copy MN4                  23.9      23.9          23.9
-Pedestal sinks MNP1 + MNP2        11.8     11.8         11.8
-Deficit clamp MNCL                23.9      0              0
+I_max/2 copy MN4                  23.9       23.9           23.9
+Pedestal sinks MNP1 + MNP2        11.8       11.8           11.8
+Deficit clamp MNCL                23.9       0              0
 Rectifier pass MP5R               0          0              23.9
-Excess diode MN6                  2.95      2.95          26.8
-IOUT into the next stage          5.91      29.8         5.91
+Excess diode MN6                  2.95       2.95           26.8
+IOUT into the next stage          5.91       29.8           5.91
 ================================= ========== ============== ==========
 
 The supply current peaks at full scale: three Wilson branches of I_max +
@@ -308,22 +308,22 @@ Node voltages
 Operating points of the stage_fold DC sweep at tt on the schematic, at
 I_in = 0, just below and just above the fold, and at full scale.
 
-====== ========================================== ====== ======= ======= ======
-Node   Set by                                     0      Below   Above   Full
-====== ========================================== ====== ======= ======= ======
-IIN    VGS of MN2 at r + P_i                      0.80   0.98    0.98    1.09
-DIN    VCN less the VGS of MNC2                   0.54   0.50    0.50    0.47
-WIN    VDD less the VSG of a bottom and a top device 1.74   1.47    1.47    1.30
-VGP    VDD less the VSG of MP4                    2.43   2.25    2.25    2.13
-R      E plus VGS(MNCS) less VGS(MNSE)            0.99   0.99    1.00    1.29
+====== ==================================================== ====== ======= ======= ======
+Node   Set by                                               0      Below   Above   Full
+====== ==================================================== ====== ======= ======= ======
+IIN    VGS of MN2 at r + P_i                                0.80   0.98    0.98    1.09
+DIN    VCN less the VGS of MNC2                             0.54   0.50    0.50    0.47
+WIN    VDD less the VSG of a bottom and a top device        1.74   1.47    1.47    1.30
+VGP    VDD less the VSG of MP4                              2.43   2.25    2.25    2.13
+R      E plus VGS(MNCS) less VGS(MNSE)                      0.99   0.99    1.00    1.29
 A      R plus VGS(MNCL) less VSG(MPFN), or R less VSG(MP5R) 1.22   0.96    0.50    0.47
-GN     A plus the VSG of MPFN                     1.97   1.71    1.26    1.22
-E      VGS of MN6 at e+ + P_e                     0.67   0.67    0.67    0.95
-X6     VGS of MNA6 at 0.52 uA                     0.52   0.52    0.52    0.52
-L      R less the VGS of MNSF                     0.21   0.22    0.19    0.42
-LE     E less the VGS of MNSE                     0.09   0.09    0.09    0.30
-VCN    VGS of MNC2 at its fold current plus 0.5 V 1.31   1.31    1.31    1.31
-====== ========================================== ====== ======= ======= ======
+GN     A plus the VSG of MPFN                               1.97   1.71    1.26    1.22
+E      VGS of MN6 at e+ + P_e                               0.67   0.67    0.67    0.95
+X6     VGS of MNA6 at 0.52 uA                               0.52   0.52    0.52    0.52
+L      R less the VGS of MNSF                               0.21   0.22    0.19    0.42
+LE     E less the VGS of MNSE                               0.09   0.09    0.09    0.30
+VCN    VGS of MNC2 at its fold current plus 0.5 V           1.31   1.31    1.31    1.31
+====== ==================================================== ====== ======= ======= ======
 
 Settling
 ~~~~~~~~
@@ -345,11 +345,11 @@ their own in build/lead/).
 Attempt Design                                                settle_ns  settle_fold
                                                                          _ns
 ======= ===================================================== ========== ==========
-1       the sizer's least-area tracking stage, first sizing    752    776
+1       the sizer's least-area tracking stage, first sizing   752        776
         (I_max 58.9 uA, P_i 10.5 uA, extracted at tt)
-2       the sizer's least-settling tracking point of 6 bits    473    509
+2       the sizer's least-settling tracking point of 6 bits   473        509
         (I_max 85.5 uA, P_i 17.7 uA, 426,000 um2 of chain)
-3       the signed-off least-area stage (I_max 47.73 uA,      1176    1242
+3       the signed-off least-area stage (I_max 47.73 uA,      1176       1242
         P_i 5.91 uA, extracted at tt)
 ======= ===================================================== ========== ==========
 
@@ -383,22 +383,22 @@ configuration now carries are in the verification description, section
 "Solver at the cold corner", which also compares the ff figures of both
 settings.
 
-================= =============== ========== ========== ========== ======
-Row               Limit           tt         ss         ff         Status
-================= =============== ========== ========== ========== ======
-transfer_error    at most 0.1 LSB 0.0036     0.0178     0.0048     met
+================= ================ ========== ========== ========== ======
+Row               Limit            tt         ss         ff         Status
+================= ================ ========== ========== ========== ======
+transfer_error    at most 0.1 LSB  0.0036     0.0178     0.0048     met
 fold_error        at most 0.05 LSB 0.0029     0.0066     0.0038     met
 bit_offset        at most 0.05 LSB 0.0046     0.0041     0.0037     met
-saturation        at least 50 mV  2.1        -87.4      42.3       open
-opamp_headroom    at least 200 mV 1223       1179       1256       met
-supply            at most 300 uA  197.4      197.4      197.4      met
-settling          at most 16 ns   1176       1328       1071       open
-settling_fold     at most 16 ns   1242       1344       1152       open
-rectifier_pass    at least 200 mV 317        356        282        met
-clamp_floor       at least 300 mV 393        461        332        met
-phase_margin      at least 45 deg 59.1       58.1       59.1       met
-gain_margin       at least 10 dB  16.4       16.6       16.1       met
-================= =============== ========== ========== ========== ======
+saturation        at least 50 mV   2.1        -87.4      42.3       open
+opamp_headroom    at least 200 mV  1223       1179       1256       met
+supply            at most 300 uA   197.4      197.4      197.4      met
+settling          at most 16 ns    1176       1328       1071       open
+settling_fold     at most 16 ns    1242       1344       1152       open
+rectifier_pass    at least 200 mV  317        356        282        met
+clamp_floor       at least 300 mV  393        461        332        met
+phase_margin      at least 45 deg  59.1       58.1       59.1       met
+gain_margin       at least 10 dB   16.4       16.6       16.1       met
+================= ================ ========== ========== ========== ======
 
 The smallest saturation margin is in MNCR at tt and ss and in the follower's
 bias sink MNSFB at ff. The least gain margin is that of the Wilson loop at

@@ -59,10 +59,12 @@ Python tests with the sizer ``pytest tests`` (one core)     3 min 25 s   the gri
                                                                          45 s, the rest under 30 s
 Grid, 6-bit plain chain     chafold.grid.least_area, three  117 s        69,984 points, about 1.7 ms a point
                             rounds of 6^5 x 3 points
-Whole CI                    ``HOME=$(mktemp -d) bash        11 min 29 s  13 min 47 s of CPU time; the sizer's 7 min
-                            .ci/run`` on a fresh clone                   run on one core, so about 12 min on two
-                                                                         cores; the virtual environment is built
-                                                                         from PyPI
+Whole CI                    ``HOME=$(mktemp -d) bash        29 min 23 s  77 min 29 s of CPU time on this 8-core
+                            .ci/run`` on a fresh clone                   machine (commit eb3d83e, 23 Dec 2026);
+                            of the second cut                            the sizer took about 14 min and the tests
+                                                                         5 min 19 s on one core, the stage and
+                                                                         fold6 configurations about 58 min of CPU
+                                                                         time, so about 48 min on two cores
 =========================== =============================== ============ ==========================================
 
 CI projection
