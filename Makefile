@@ -10,6 +10,7 @@ export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 # classes come from the sizer
 DESIGNS := fold_stage
 SIZED := fold6_stage_a fold6_stage_b fold6_stage_c
+FRONTEND := fold6_gm fold6_ref fold6_bias
 
 CORE := chafold/__init__.py chafold/__main__.py chafold/cli.py chafold/design.py chafold/kit.py chafold/stage.py
 NETLISTER := chafold/netlist.py
@@ -17,13 +18,16 @@ LAYOUT := $(wildcard chafold/layout/*.py)
 
 BENCH := chafold/stage_bench.py
 
+FRONTEND_SIZER := chafold/frontend.py chafold/frontend_sizing.py chafold/gmid.py chafold/sizing.py
+
 BITS := 4 5 6 7
 SIZER := chafold/folding.py chafold/budget.py chafold/settling.py chafold/sizing.py chafold/sizer.py \
 	chafold/sizing_report.py chafold/gmid.py $(wildcard chafold/tables/*.txt)
 
 .PHONY: all test benches sizing
 
-all: sizing $(SIZED:%=build/spice/%.spice) $(SIZED:%=build/gds/%.gds)
+all: sizing $(SIZED:%=build/spice/%.spice) $(SIZED:%=build/gds/%.gds) \
+	$(FRONTEND:%=build/spice/%.spice) $(FRONTEND:%=build/gds/%.gds)
 
 # the sizer writes the committed design files and report parts; its stamp lives
 # in build/ so that a fresh clone sizes again
@@ -35,6 +39,15 @@ build/sizing/fold%.done: $(CORE) $(SIZER) signoff/fold%.limits.toml signoff/fold
 	mkdir -p $(@D)
 	touch $@
 
+# the front end is sized from the stage design files that the sizer writes
+designs/sized/fold6_gm.json designs/sized/fold6_ref.json &: build/sizing/fold6.done $(SIZED:%=designs/sized/%.json) \
+		$(CORE) $(FRONTEND_SIZER) | $(VENV)/installed
+	$(PYTHON) -m chafold frontend --bits 6
+
+designs/sized/fold6_bias.json: build/sizing/fold6.done $(SIZED:%=designs/sized/%.json) $(CORE) chafold/bias.py \
+		chafold/bias_sizing.py chafold/gmid.py | $(VENV)/installed
+	$(PYTHON) -m chafold.bias_sizing size designs/sized/fold6_stage_a.json -o $@
+
 # the environment is made once and refreshed when the package's requirements change
 $(VENV)/installed: pyproject.toml
 	python3 -m venv $(VENV)
@@ -44,10 +57,15 @@ $(VENV)/installed: pyproject.toml
 build/spice/%.spice: designs/%.json $(CORE) $(NETLISTER) | $(VENV)/installed
 	$(PYTHON) -m chafold netlist $< -o $@
 
-build/spice/fold%.spice: designs/sized/fold%.json $(CORE) $(NETLISTER) | $(VENV)/installed
+build/spice/fold%.spice: designs/sized/fold%.json $(CORE) chafold/frontend.py chafold/bias.py $(NETLISTER) | $(VENV)/installed
 	$(PYTHON) -m chafold netlist $< -o $@
 
 build/gds/%.gds: designs/%.json $(CORE) $(LAYOUT) | $(VENV)/installed
+	$(PYTHON) -m chafold layout $< -o $@
+
+# the front-end cells take their own height
+$(FRONTEND:%=build/gds/%.gds): build/gds/%.gds: designs/sized/%.json $(CORE) chafold/frontend.py chafold/bias.py $(LAYOUT) \
+		| $(VENV)/installed
 	$(PYTHON) -m chafold layout $< -o $@
 
 # a sized class shares its frame height with the other classes of its chain,
@@ -58,7 +76,10 @@ build/gds/fold%.gds: designs/sized/fold%.json $$(wildcard designs/sized/fold$$(f
 	$(PYTHON) -m chafold layout $< -o $@ --wells $(@:.gds=.wells.json) --frame $(filter-out $<,$(filter designs/sized/%.json,$^))
 
 # the deck is committed, so it is rebuilt on request only and a test holds it current
-benches: benches/stage_fold.sp benches/chain_probe.sp benches/fold_model.sp
+FRONT_BENCHES := gm_lin gm_loop gm_step ref_copies startup
+FRONT_DESIGNS := $(FRONTEND:%=designs/sized/%.json) designs/sized/fold6_stage_a.json
+
+benches: benches/stage_fold.sp benches/chain_probe.sp benches/fold_model.sp $(FRONT_BENCHES:%=benches/%.sp)
 
 benches/stage_fold.sp: designs/sized/fold6_stage_a.json $(CORE) $(BENCH) | $(VENV)/installed
 	$(PYTHON) -m chafold bench $< -o $@
@@ -69,7 +90,21 @@ benches/fold_model.sp: designs/sized/fold6_stage_a.json $(CORE) $(BENCH) chafold
 benches/chain_probe.sp: designs/sized/fold6_stage_a.json $(CORE) $(BENCH) chafold/chain_bench.py | $(VENV)/installed
 	$(PYTHON) -m chafold chain-bench $< -o $@
 
+# the saturation check leaves out OA1's pairs and tails, which turn off by design
+# at the ends of the input range
+UNSATURATED := MNA1T MNA1P MNA1M MPA1T1 MPA1T2 MPA1P MPA1M
+
+benches/gm_lin.sp: $(FRONT_DESIGNS) $(CORE) chafold/frontend.py chafold/bias.py chafold/frontend_bench.py \
+		| $(VENV)/installed
+	$(PYTHON) -m chafold.frontend_bench gm_lin designs/sized/fold6_gm.json --bias designs/sized/fold6_bias.json \
+		$(UNSATURATED:%=--unsaturated %) --deck $@
+
+$(filter-out benches/gm_lin.sp,$(FRONT_BENCHES:%=benches/%.sp)): benches/%.sp: $(FRONT_DESIGNS) $(CORE) \
+		chafold/frontend.py chafold/bias.py chafold/frontend_bench.py | $(VENV)/installed
+	$(PYTHON) -m chafold.frontend_bench $* designs/sized/fold6_gm.json --bias designs/sized/fold6_bias.json --deck $@
+
 test: all
 	$(PYTHON) -m pytest -q tests
 	signoff run signoff/stage.toml
 	signoff run signoff/fold6.toml
+	signoff run signoff/frontend.toml

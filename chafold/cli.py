@@ -7,6 +7,7 @@ import tempfile
 from pathlib import Path
 
 from chafold.design import DesignError, load_design
+from chafold.frontend_sizing import FrontendError
 from chafold.gmid import TABLES, GmIdError
 from chafold.kit import KitError
 from chafold.sizing import SizingError
@@ -147,6 +148,22 @@ def _size(args):
               f"best settling {result.best_settling_ns:.1f} ns, {result.seconds:.0f} s")
 
 
+def _frontend(args):
+    import json
+
+    from chafold import frontend_sizing, sizing
+    from chafold.kit import get_kit
+
+    kit = get_kit(args.kit)
+    designs = {c: load_design(Path(args.designs) / f"fold{args.bits}_stage_{c}.json") for c in "abc"}
+    command = f"python -m chafold frontend --bits {args.bits} --stages {args.stages} --rppd-w-um {args.rppd_w_um:g}"
+    gm, ref, _ = frontend_sizing.design_files(designs, kit, sizing.read_kit(args.kit), args.rppd_w_um, args.bits,
+                                              args.stages, command)
+    for data in (gm, ref):
+        text = json.dumps(data, indent=1) + "\n"
+        _write_atomic(Path(args.designs) / f"{data['name']}.json", lambda name, t=text: Path(name).write_text(t))
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="chafold")
     commands = parser.add_subparsers(dest="command", required=True)
@@ -179,10 +196,20 @@ def main(argv=None):
     command.add_argument("--report", default="doc/sizing", help="folder for the generated report part")
     command.add_argument("--kit", default="ihp-sg13g2", help="process kit (default ihp-sg13g2)")
     command.set_defaults(action=_size)
+
+    command = commands.add_parser("frontend", help="size fold_gm and fold_ref from the stage design files")
+    command.add_argument("--bits", type=int, required=True, choices=(4, 5, 6, 7), help="resolution of the chain")
+    command.add_argument("--stages", type=int, choices=(4, 5, 6, 7), help="copies of fold_ref (default: bits)")
+    command.add_argument("--rppd-w-um", type=float, default=0.5, help="rppd width of R, the sizer's rppd_w_um")
+    command.add_argument("--designs", default="designs/sized", help="folder of the stage design files and the output")
+    command.add_argument("--kit", default="ihp-sg13g2", help="process kit (default ihp-sg13g2)")
+    command.set_defaults(action=_frontend)
     args = parser.parse_args(argv)
+    if getattr(args, "stages", 0) is None:
+        args.stages = args.bits
     try:
         args.action(args)
-    except (DesignError, GmIdError, KitError, SizingError) as err:
+    except (DesignError, GmIdError, KitError, SizingError, FrontendError) as err:
         print(f"chafold: {err}", file=sys.stderr)
         return 1
     return 0

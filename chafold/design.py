@@ -5,14 +5,28 @@ import math
 import re
 from pathlib import Path
 
-from chafold import stage
+from chafold import bias, frontend, stage
 from chafold.kit import KitError, get_kit
 
-CIRCUITS = {stage.CELL: stage}
+CIRCUITS = {stage.CELL: stage, frontend.GM_CELL: frontend, frontend.REF_CELL: frontend, bias.CELL: bias}
+
+
+# least drawn width of an rppd resistor in the kit's device model
+RPPD_MIN_WIDTH_UM = 0.5
 
 
 class DesignError(Exception):
     pass
+
+
+def _frontend_circuit(data, origin):
+    stages = None
+    if data["cell"] == frontend.REF_CELL:
+        stages = data.get("stages")
+        if isinstance(stages, bool) or stages not in frontend.REF_STAGES:
+            raise DesignError(f"{origin}: fold_ref needs stages, one of "
+                              f"{', '.join(map(str, frontend.REF_STAGES))}, not {stages!r}")
+    return frontend.circuit(data["cell"], stages)
 
 
 def _positive(value, what):
@@ -47,10 +61,13 @@ def check_design(data, origin="design"):
     module = CIRCUITS.get(data["cell"])
     if module is None:
         raise DesignError(f"{origin}: unknown cell {data['cell']!r}")
-    structure = data.get("structure", "plain")
-    if structure not in module.STRUCTURES:
-        raise DesignError(f"{origin}: {data['cell']} has no circuit of the {structure!r} structure")
-    circuit = module.circuit(structure)
+    if module is frontend:
+        circuit = _frontend_circuit(data, origin)
+    else:
+        structure = data.get("structure", "plain")
+        if structure not in module.STRUCTURES:
+            raise DesignError(f"{origin}: {data['cell']} has no circuit of the {structure!r} structure")
+        circuit = module.circuit(structure)
     _positive(data["i_max_ua"], "i_max_ua")
     _positive(data["i_ped_ua"], "i_ped_ua")
 
@@ -64,11 +81,16 @@ def check_design(data, origin="design"):
         raise DesignError(f"{origin}: no size for {', '.join(missing)}")
     if extra:
         raise DesignError(f"{origin}: {', '.join(extra)} not in {data['cell']}")
+    resistors = {device.name for device in circuit.DEVICES if device.kind == "rppd"}
     for name, size in devices.items():
         if not isinstance(size, dict):
             raise DesignError(f"{origin}: {name} must be an object with w_um, l_um and ng")
         width = _positive(size.get("w_um"), f"{name}.w_um")
         length = _positive(size.get("l_um"), f"{name}.l_um")
+        if name in resistors:
+            if width < RPPD_MIN_WIDTH_UM:
+                raise DesignError(f"{name}: rppd width {width:g} um is under the kit's {RPPD_MIN_WIDTH_UM} um")
+            continue
         fingers = size.get("ng")
         if isinstance(fingers, bool) or not isinstance(fingers, int) or fingers < 1:
             raise DesignError(f"{name}.ng must be a whole number of at least 1, not {fingers!r}")

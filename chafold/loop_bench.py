@@ -66,7 +66,8 @@ class LoopBenchError(Exception):
     pass
 
 
-def _joined(text):
+def joined_lines(text):
+    """The lines of a SPICE text with every continuation line joined to the line before it."""
     lines = []
     for line in text.splitlines():
         if line.startswith("+") and lines:
@@ -82,7 +83,7 @@ def split_net(netlist, cell, net, models):
     Returns the new text and the names of the moved devices. A device line is
     one whose model field is a kit MOS model (Xn drain gate source bulk model).
     """
-    lines = _joined(netlist)
+    lines = joined_lines(netlist)
     header = [".subckt", cell.lower()]
     starts = [k for k, line in enumerate(lines) if [field.lower() for field in line.split()[:2]] == header]
     if len(starts) != 1:

@@ -103,17 +103,21 @@ def first_crossing(x, y, level):
     return x[k] + (level - y[k]) * (x[k + 1] - x[k]) / (y[k + 1] - y[k])
 
 
-def check_sweep(table, start, stop, step, what):
-    """Refuse a DC table that does not cover its sweep, as when a point failed to converge."""
+def check_sweep(table, start, stop, step, what, unit="uA", factor=1e6):
+    """Refuse a DC table that does not cover its sweep, as when a point failed to converge.
+
+    Values are in SI units, and the messages give them times factor in unit.
+    """
     scale = table["_scale"]
     if abs(scale[0] - start) > step / 2 or scale[-1] < stop - step / 2:
         raise BenchDataError(
-            f"the {what} sweep runs from {scale[0] * 1e6:.6g} uA to {scale[-1] * 1e6:.6g} uA where the deck "
-            f"sweeps {start * 1e6:.6g} uA to {stop * 1e6:.6g} uA; a point failed to converge"
+            f"the {what} sweep runs from {scale[0] * factor:.6g} {unit} to {scale[-1] * factor:.6g} {unit} "
+            f"where the deck sweeps {start * factor:.6g} {unit} to {stop * factor:.6g} {unit}; "
+            "a point failed to converge"
         )
     gaps = np.diff(scale)
     if np.any(gaps <= 0) or np.any(gaps > 1.5 * step):
-        raise BenchDataError(f"the {what} sweep is not in steps of {step * 1e6:.6g} uA")
+        raise BenchDataError(f"the {what} sweep is not in steps of {step * factor:.6g} {unit}")
 
 
 def check_transient(table, end):
@@ -137,7 +141,16 @@ def settled_after(window_time, wrong, start):
     if not wrong.any():
         return 0.0
     last = np.nonzero(wrong)[0][-1]
-    return window_time[last + 1] - start
+    return float(window_time[last + 1] - start)
+
+
+def least_saturation_margin(table, what):
+    """The [vsat] column of the table with the least value, and that value in mV."""
+    margins = {name: values for name, values in table.items() if name.endswith("[vsat]")}
+    if not margins:
+        raise BenchDataError(f"the {what} table holds no saturation margins")
+    least = min(margins, key=lambda name: margins[name].min())
+    return least, float(margins[least].min() * 1e3)
 
 
 def dc_figures(table, fine_table, i_max, i_ped, vdd):
@@ -170,11 +183,7 @@ def dc_figures(table, fine_table, i_max, i_ped, vdd):
     figures["bit_offset_lsb"] = (bit_edge - reference) / lsb
     figures["bit_offset_abs_lsb"] = abs(figures["bit_offset_lsb"])
 
-    margins = {name: values for name, values in table.items() if name.endswith("[vsat]")}
-    if not margins:
-        raise BenchDataError("the DC table holds no saturation margins")
-    worst = min(margins, key=lambda name: margins[name].min())
-    figures["sat_margin_mv"] = float(margins[worst].min() * 1e3)
+    worst, figures["sat_margin_mv"] = least_saturation_margin(table, "DC")
     notes.append(f"smallest saturation margin in {worst}")
 
     headroom = min(

@@ -87,8 +87,12 @@ Case Finding                                      What was run                  
                                                                                                within the other rows, so
                                                                                                fold6:spec:settling and the stage settling
                                                                                                rows stay open.
-4    PMOS op-amp inputs lose headroom at 3.0 V.   Nothing: the stage has no PMOS input pair,   Not built yet: the rule is written into the
-                                                  and fold_gm and fold_ref do not exist.       pending rows of fold_gm and fold_ref.
+4    PMOS op-amp inputs lose headroom at 3.0 V.   gm_lin over VREFN - 4 LSB to VREFP + 4 LSB   OA1 of fold_gm and fold_ref has NMOS and
+                                                  at ss -40 C and 3.0 V on the schematic       PMOS pairs (the front-end description); the
+                                                  (INL 0.040 LSB, least margin 140 mV in       pairs switch off by design at the range
+                                                  MPP1); on the extracted cells at tt, ss and  ends and are left out of the margin check.
+                                                  ff in signoff/frontend.toml. The crossing    Open: the crossing on the extracted cells
+                                                  was not run on the extracted cells.          (chafold:crossing rows).
 ==== ============================================ ============================================ =============================================
 
 Review of the first-cut folder stage

@@ -9,28 +9,34 @@ that is not met yet is listed in signoff/pending, which .ci/run prints.
 What runs in CI
 ---------------
 
-=================================== ===============================================
-Run                                 Contents
-=================================== ===============================================
-``make``                            the sizer for 4 to 7 bits (``python -m chafold
-                                    size``), then the netlists and layouts of
-                                    the 6-bit chain's stage classes
-                                    fold6_stage_a, _b and _c
-``pytest tests``                    design file, netlister, layout, stage_fold post
-                                    script on synthetic traces (tests/cases), and
-                                    stage_fold runs at tt against the hand
-                                    calculation of the stage description; the kit
-                                    data, the folding law, the error budget, the
-                                    settling model, the sizer against the grid and
-                                    the model against the first cut's simulations
-``signoff run signoff/stage.toml``  lock, drc, lvs and pex of fold6_stage_a, and the
-                                    stage_fold and stage_loops testbenches at tt,
-                                    ss and ff on the extracted layout
-``signoff run signoff/fold6.toml``  lock, drc, lvs and pex of fold6_stage_a, the
-                                    fold_model row over 40 seeds, and the other
-                                    fold6 rows, which stay open until their
-                                    benches exist
-=================================== ===============================================
+===================================== ===============================================
+Run                                   Contents
+===================================== ===============================================
+``make``                              the sizer for 4 to 7 bits (``python -m chafold
+                                      size``), then the netlists and layouts of
+                                      the 6-bit chain's stage classes
+                                      fold6_stage_a, _b and _c, the sizing of the
+                                      front end and the netlists and layouts of
+                                      fold6_gm, fold6_ref and fold6_bias
+``pytest tests``                      design file, netlister, layout, stage_fold post
+                                      script on synthetic traces (tests/cases), and
+                                      stage_fold runs at tt against the hand
+                                      calculation of the stage description; the kit
+                                      data, the folding law, the error budget, the
+                                      settling model, the sizer against the grid and
+                                      the model against the first cut's simulations
+``signoff run signoff/stage.toml``    lock, drc, lvs and pex of fold6_stage_a, and the
+                                      stage_fold and stage_loops testbenches at tt,
+                                      ss and ff on the extracted layout
+``signoff run signoff/fold6.toml``    lock, drc, lvs and pex of fold6_stage_a and of
+                                      the three front-end cells, the fold_model row
+                                      over 40 seeds, and the other fold6 rows, which
+                                      stay open until their benches exist
+``signoff run signoff/frontend.toml`` lock, drc, lvs and pex of fold6_gm, fold6_ref
+                                      and fold6_bias, and the gm_lin, gm_loop,
+                                      gm_step, ref_copies and startup testbenches at
+                                      tt, ss and ff on the extracted cells
+===================================== ===============================================
 
 Run times
 ---------
@@ -94,6 +100,8 @@ three corners)                                 in "Solver at
                                                the cold corner"
 fold6, fold_model (40 seeds at  6.5 min        measured
 tt, DC sweep only)
+frontend (drc, lvs, pex, five   49 min         measured, 23 Dec
+testbenches at three corners)                  2026
 fold6 lin_dc, three corners     0.9 min        estimate
 fold6 lin_mc, 40 seeds, three   35 min         estimate
 corners
@@ -107,16 +115,20 @@ fold4 and fold5 lin_ramp        15 min         estimate
 Four electrical faults with     8 min          estimate
 rebuild, extraction and lin_dc
 Two layout faults               0.5 min        estimate
-Sum                             295 min
-On two cores                    148 min        over the 45 min target
+Sum                             344 min
+On two cores                    172 min        over the 45 min target
 =============================== ============== ==============
 
 The rows of the converter benches still use the first cut's unit cost of 41
 devices a stage; the extracted second-cut stage 1 has 741 devices (375 without
 its dummies), and the chain probe's cost a point (below) is the better guide,
-so those estimates are low. The projection is over three times the 45
-minutes that the architecture allows, and well over the 60 minute CI budget,
-so the plan does not fit as it stands. Most of it is the fold7 stretch chain and the two Monte Carlo sweeps.
+so those estimates are low. The measured rows alone (the tests, the sizer and
+the stage, fold6 and frontend configurations, about 124 min of CPU time) come
+to about 62 min on two cores, over the 60 minute CI budget before any
+converter bench exists; gm_loop, which solves six copies of the three
+extracted cells at every input point, is the largest part of the frontend
+run. The projection is almost four times the 45 minutes that the
+architecture allows, so the plan does not fit as it stands. Most of it is the fold7 stretch chain and the two Monte Carlo sweeps.
 The levers that keep every corner and sample of the locked rows are a lin_mc
 deck that sweeps only windows around the transitions that its DNL figure reads,
 and a chain that meets the settling row, which shortens every ramp because the

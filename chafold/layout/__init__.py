@@ -1,11 +1,17 @@
 """Layout generators of the chafold cells."""
 
-from chafold import stage
+from chafold import bias, frontend, stage
+from chafold.layout import fold_bias, fold_gm, fold_ref
 from chafold.layout.blocks import LayoutError
 from chafold.layout.fold_stage import draw_stage, frame_height
 from chafold.layout.wells import Well, wells_text
 
-BUILDERS = {stage.CELL: (draw_stage, frame_height)}
+BUILDERS = {
+    stage.CELL: (draw_stage, frame_height),
+    frontend.GM_CELL: (fold_gm.draw_gm, fold_gm.frame_height),
+    frontend.REF_CELL: (fold_ref.draw_ref, fold_gm.frame_height),
+    bias.CELL: (fold_bias.draw_bias, fold_bias.frame_height),
+}
 
 
 def build_layout(design, height=None):

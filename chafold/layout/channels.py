@@ -19,21 +19,24 @@ def channel_height(terminals):
     return max(MIN_HEIGHT, 2 * TRACK_MARGIN + (count - 1) * TRACK_PITCH + TRACK_WIDTH)
 
 
-def draw_channel(canvas, terminals, top, risers):
+def draw_channel(canvas, terminals, top, risers, metal2=()):
     """One Metal1 track for each net below top, a Metal2 stub from each terminal.
 
-    Returns {net: track y} so that the caller can tie the risers.
+    The terminals of metal2 are already on Metal2 and take no Via1 of their
+    own. Returns {net: track y} so that the caller can tie the risers.
     """
     by_net = defaultdict(list)
     for terminal in terminals:
-        by_net[terminal.net].append(terminal)
+        by_net[terminal.net].append((terminal, True))
+    for terminal in metal2:
+        by_net[terminal.net].append((terminal, False))
 
     tracks = {}
     y = top - TRACK_MARGIN - TRACK_WIDTH / 2
     for net in sorted(by_net):
         y = canvas.snap(y)
         tracks[net] = y
-        xs = [terminal.x for terminal in by_net[net]]
+        xs = [terminal.x for terminal, _ in by_net[net]]
         if net in risers:
             xs.append(risers[net])
             canvas.via1(risers[net], y)
@@ -42,8 +45,9 @@ def draw_channel(canvas, terminals, top, risers):
             middle = (left + right) / 2
             left, right = middle - TRACK_MIN_LENGTH / 2, middle + TRACK_MIN_LENGTH / 2
         canvas.hbar("metal1", left, right, y, TRACK_WIDTH)
-        for terminal in by_net[net]:
-            canvas.via1(terminal.x, terminal.y)
+        for terminal, metal1 in by_net[net]:
+            if metal1:
+                canvas.via1(terminal.x, terminal.y)
             canvas.via1(terminal.x, y)
             canvas.vbar("metal2", terminal.x, y - END_CAP, terminal.y + END_CAP, STUB_WIDTH)
         y -= TRACK_PITCH

@@ -56,3 +56,15 @@ class PCells:
             static.name = f"{self.prefix}_{kind}_w{_tag(width)}_l{_tag(length)}_ng{fingers}"
             self._variants[key] = static
         return self._variants[key]
+
+    def rppd(self, width, length):
+        key = ("rppd", round(width, 3), round(length, 3))
+        if key not in self._variants:
+            cell = self.layout.create_cell("rppd", self.kit.pcell_library, {"w": _um(width), "l": _um(length), "b": 0})
+            if cell is None:
+                raise KitError(f"the kit library {self.kit.pcell_library} has no PCell rppd")
+            static = self.layout.cell(self.layout.convert_cell_to_static(cell.cell_index()))
+            self.layout.delete_cell(cell.cell_index())
+            static.name = f"{self.prefix}_rppd_w{_tag(width)}_l{_tag(length)}"
+            self._variants[key] = static
+        return self._variants[key]
