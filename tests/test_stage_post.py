@@ -446,3 +446,20 @@ def test_load_is_the_next_stage_input(tmp_path, tracking):
 def test_missing_next_design_is_refused(tracking):
     with pytest.raises(DesignError):
         stage_bench.load_lines(dict(tracking, next_design=str(ROOT / "tests" / "cases" / "stage_fold" / "none.json")))
+
+
+@pytest.mark.parametrize("first, second", [(0.12, 0.04), (0.04, 0.12)])
+def test_least_saturation_margin_is_picked_in_either_order(first, second):
+    table = {
+        "@n.xr_mn2.nsg13_hv_nmos[vsat]": np.array([0.3, first]),
+        "@n.xr_mp2.nsg13_hv_pmos[vsat]": np.array([second, 0.5]),
+        "residue": np.array([-1.0, -1.0]),
+    }
+    name, value = stage_post.least_saturation_margin(table, "test")
+    assert name == ("@n.xr_mn2.nsg13_hv_nmos[vsat]" if first < second else "@n.xr_mp2.nsg13_hv_pmos[vsat]")
+    assert value == pytest.approx(40.0)
+
+
+def test_least_saturation_margin_refuses_a_table_without_margins():
+    with pytest.raises(stage_post.BenchDataError, match="no saturation margins"):
+        stage_post.least_saturation_margin({"residue": np.array([0.1])}, "test")
